@@ -6,7 +6,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/cvc.toml
 CORES ?= $(shell nproc)
 
-.PHONY: all rtl sim test signoff check records cp1-sweep clamp-kick powerup overrange offset switch buffer-step clean
+.PHONY: all rtl sim test signoff check records cp1-sweep clamp-kick powerup overrange offset switch buffer-step crossings \
+  mismatch stress reference-swap linearity sensor-route tolerance power-on slow-lead schematic-core clean
 
 all: rtl
 
@@ -24,11 +25,19 @@ sim: rtl
 	  -j 1 --out build/sim | tee build/sim.log
 	@grep -E "cx_cal_pf|flagged|err_pf" build/sim.log
 
+# LAYOUT
+.PHONY: layout
+layout: build/gds/cvc_core.gds
+
+build/gds/cvc_core.gds: layout/cvc_core.py
+	mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=$@
+
 # CHECKS
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-signoff: rtl
+signoff: rtl layout
 	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== $$config"; $(SIGNOFF) run $$config -j $(CORES); done
 
@@ -37,7 +46,12 @@ check: test signoff
 
 # RECORDED RUNS
 # Each writes doc/records/NAME.txt, which is committed; failures are recorded as they come.
-records: cp1-sweep clamp-kick powerup overrange offset switch buffer-step
+records: cp1-sweep clamp-kick powerup overrange offset switch buffer-step crossings mismatch stress reference-swap \
+  linearity sensor-route tolerance power-on slow-lead schematic-core
+
+CROSSINGS := benches/crossings.toml
+CROSS_CORNERS := ss_cold,ff_hot_low,ss_hot,ss_bcs_low,ss_bcs_high,ff_wcs_low,ff_wcs_high
+CHANNEL_AT := --samples 0 --at cp1=300p --at cp2=150p --at slow=0
 
 cp1-sweep: rtl
 	mkdir -p doc/records
@@ -75,6 +89,85 @@ buffer-step:
 	mkdir -p doc/records
 	$(SIGNOFF) sim $(CONFIG) buffer_step --corner tt,slow,fast -j 3 --out build/records/buffer_step \
 	  | tools/record "make buffer-step" > doc/records/buffer_step.txt
+
+# The crossings of the specification's ranges, each block's shortest bench and one channel run. A bench that
+# misses or stops at a corner is recorded as it came, and the channel runs still follow.
+crossings: rtl
+	mkdir -p doc/records
+	for bench in openloop loop buffer_loop switch buffer_step clamp_kick; do \
+	  $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $(CROSS_CORNERS) -j $(CORES) --out build/records/crossings/$$bench; \
+	done | tools/record "make crossings" > doc/records/crossings.txt
+	$(SIGNOFF) sim $(CROSSINGS) channel --corner $(CROSS_CORNERS) $(CHANNEL_AT) --at cx=10p -j $(CORES) \
+	  --out build/records/crossings/channel | tools/record "make crossings" >> doc/records/crossings.txt
+
+# Sixteen fixed-seed mismatch samples of the offset change, both loops and the largest reading.
+mismatch: rtl
+	mkdir -p doc/records
+	{ $(SIGNOFF) sim $(CONFIG) openloop --corner tt --samples 16 --at vo=1.35 -j $(CORES) --out build/records/mismatch/openloop; \
+	  $(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 16 --at cp1=0 --at cx=30p -j $(CORES) --out build/records/mismatch/loop; \
+	  $(SIGNOFF) sim $(CONFIG) buffer_loop --corner tt --samples 16 --at level=0.2 --at cload=450p -j $(CORES) \
+	    --out build/records/mismatch/buffer_loop; \
+	  $(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 16 $(CHANNEL_AT) --at cx=30p -j $(CORES) \
+	    --out build/records/mismatch/channel; } | tools/record "make mismatch" > doc/records/mismatch.txt
+
+# Every device's largest |V_GS|, |V_GD| and |V_DS| over one channel run at the fast corner.
+stress: rtl
+	mkdir -p doc/records
+	$(SIGNOFF) sim $(CONFIG) channel --corner fast $(CHANNEL_AT) --at cx=30p --at stress=1 -j 1 --out build/records/stress \
+	  | tools/record "make stress" > doc/records/gate_stress.txt
+	$(PYTHON) -m cvc.stress build/records/stress/spec/channel/fast_* >> doc/records/gate_stress.txt
+	cp build/records/stress/spec/channel/fast_*/stress.txt doc/records/gate_stress_devices.txt
+
+# The channel with the C_ref1 and C_ref2 arrays exchanged: the sensor's level must move by less than 2 fF.
+reference-swap: rtl
+	mkdir -p doc/records build/swap
+	sed 's/^Xrefs r1 r2 vss cvc_refs/Xrefs r2 r1 vss cvc_refs/' spice/cvc_channel_open.spice > build/swap/cvc_channel_open.spice
+	sed -e 's#\.\./spice/cvc_channel_open.spice#$(CURDIR)/build/swap/cvc_channel_open.spice#' \
+	  -e 's#\.\./spice/#$(CURDIR)/spice/#' benches/channel.sp > build/swap/channel.sp
+	{ $(SIGNOFF) sim $(CONFIG) channel --corner tt $(CHANNEL_AT) --at cx=10p -j 1 --out build/records/swap/normal; \
+	  $(SIGNOFF) sim benches/swap.toml swap --corner tt $(CHANNEL_AT) --at cx=10p -j 1 --out build/records/swap/swapped; } \
+	  | tools/record "make reference-swap" > doc/records/reference_swap.txt
+	$(PYTHON) -m cvc.runs swap build/records/swap/normal/spec/channel/tt_* build/records/swap/swapped/spec/swap/tt_* \
+	  >> doc/records/reference_swap.txt
+
+# Readings at 5, 10, 20 and 30 pF at the fast corner, and their largest deviation from a straight line.
+linearity: rtl
+	mkdir -p doc/records
+	$(SIGNOFF) sim $(CONFIG) channel --corner fast $(CHANNEL_AT) --at cx=5p,10p,20p,30p -j 4 --out build/records/linearity \
+	  | tools/record "make linearity" > doc/records/linearity.txt
+	$(PYTHON) -m cvc.runs linearity build/records/linearity/spec/channel/fast_* >> doc/records/linearity.txt
+
+# 50 fF more to ground on the sensor route alone reads as 50 fF more sensor.
+sensor-route: rtl
+	mkdir -p doc/records
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt $(CHANNEL_AT) --at cx=10p --at sen_extra=0,50f -j 2 --out build/records/sensor_route \
+	  | tools/record "make sensor-route" > doc/records/sensor_route.txt
+
+# The same reading at ten times tighter tolerance.
+tolerance: rtl
+	mkdir -p doc/records
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt $(CHANNEL_AT) --at cx=10p -D reltol=1e-5 -j 1 --out build/records/tolerance \
+	  | tools/record "make tolerance" > doc/records/tolerance.txt
+
+# Every switch with VDD up and VDDD held at zero, from an operating point without the leakage stand-in.
+power-on:
+	mkdir -p doc/records
+	$(SIGNOFF) sim $(CROSSINGS) power_on --corner tt,slow,fast,fs,sf -j 5 --out build/records/power_on \
+	  | tools/record "make power-on" > doc/records/power_on.txt
+
+# The rows that the drawn core enters, rerun with the core's schematic for the README's side-by-side table.
+schematic-core: rtl
+	mkdir -p doc/records
+	{ $(SIGNOFF) sim $(CONFIG) openloop --schematic --corner tt,slow,fast -j $(CORES) --out build/records/schematic/openloop; \
+	  $(SIGNOFF) sim $(CONFIG) loop --schematic --corner tt,slow,fast -j $(CORES) --out build/records/schematic/loop; \
+	  $(SIGNOFF) sim $(CONFIG) channel --schematic --corner tt,slow,fast $(CHANNEL_AT) --at cx=10p,30p --at core_drawn=0 \
+	    -j $(CORES) --out build/records/schematic/channel; } | tools/record "make schematic-core" > doc/records/schematic_core.txt
+
+# Slow mode at the standard lead, from power-up.
+slow-lead: rtl
+	mkdir -p doc/records
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 0 --at cp1=300p --at cp2=150p --at slow=1 --at cx=10p -j 1 \
+	  --out build/records/slow_lead | tools/record "make slow-lead" > doc/records/slow_lead.txt
 
 clean:
 	rm -rf build

@@ -4,9 +4,15 @@ Level buffer loop gain, broken between out and fb
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
+.include sg13g2_bondpad.lib
 .include sg13g2_stdcell.spice
 .include ../spice/cvc_levelbuf.spice
 .include ../spice/cvc_switch_l.spice
+.include ../spice/cvc_switch_s.spice
+.include ../spice/cvc_casbias.spice
+.include ../spice/cvc_refs.spice
+.include ../spice/cvc_padload.spice
 
 .param vdd=3.3 vddd=1.2 level=0.45 cload=450p
 
@@ -57,19 +63,57 @@ XDUT in fb out vbuf vdd 0 cvc_levelbuf
 Vprobe out fb dc 0 ac 1
 Iprobe 0 out dc 0 ac 0
 
+* CASCODE BIAS
+Xcasbias vcasp vcasn vdd 0 cvc_casbias
+
 * SHIELD SWITCH
 Renable vddd enable_in 1k
 Xdriver enable enable_in vddd 0 sg13g2_buf_1
-Xswitch out shield enable vdd vddd 0 cvc_switch_l
+Xswitch out shield enable vdd vddd 0 vcasp vcasn cvc_switch_l
 
-* LOAD
+* OTHER LEVEL
+* The second shield switch is open, and only its junctions load the bus.
+Vother other_level 0 {(level < 0.3 ? 0.45 : 0.2)*vdd}
+Rhold_enable 0 hold_in 1k
+Xhold_driver hold hold_in vddd 0 sg13g2_buf_1
+Xhold other_level shield hold vdd vddd 0 vcasp vcasn cvc_switch_l
+
+* LEAD
 .if (cload > 0)
 Cload shield 0 {cload}
 .endif
 
+* SHIELD PIN AND BUS
+Xshield_pad shield vdd 0 cvc_padload
+XCW1 shield 0 cparasitic c=670f ; bus wiring and sensor-sleeve plates, estimated
+
+* PARKED REFERENCES
+Xrefs r1 r2 0 cvc_refs
+Xpad1 r1 vdd 0 cvc_padload
+Xpad2 r2 vdd 0 cvc_padload
+Rpark_enable vddd park_in 1k
+Xpark1_driver park1 park_in vddd 0 sg13g2_buf_1
+Xpark2_driver park2 park_in vddd 0 sg13g2_buf_1
+Xpark1 r1 shield park1 vdd vddd 0 vcasp vcasn cvc_switch_s
+Xpark2 r2 shield park2 vdd vddd 0 vcasp vcasn cvc_switch_s
+
 * ANALYSIS
 .save v(out) v(fb) i(Vprobe)
 .control
+
+* OPERATING POINT
+* Newton and the stepping methods fail on the switch latches, whose cascode midpoints are held only by
+* leakage, so the point comes from a 100 us transient from zero. Its steps stay at 10 ns, because longer ones
+* fail at the first time point.
+optran 0 0 0 10n 100u 0
+
+* After such a point ngspice keeps each ESD diode's last transient conductance (its capacitance over the time
+* step) as its small-signal conductance, which added up to 1.2 deg at 1.5 nF. The junction capacitance is
+* zeroed for that reason, and the 40 fF a pad that it leaves out moves pm_deg by less than 0.03 deg.
+altermod diodevdd_mod cj0=0
+altermod diodevss_mod cj0=0
+
+* LOOP GAIN
 ac dec 40 100 1g
 let voltage_ratio = -v(out)/v(fb)
 alter Vprobe acmag = 0

@@ -4,9 +4,15 @@ Level buffer settling after a 220 pC shield step
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.lib cornerDIO.lib dio_tt
+.include sg13g2_bondpad.lib
 .include sg13g2_stdcell.spice
 .include ../spice/cvc_levelbuf.spice
 .include ../spice/cvc_switch_l.spice
+.include ../spice/cvc_switch_s.spice
+.include ../spice/cvc_casbias.spice
+.include ../spice/cvc_refs.spice
+.include ../spice/cvc_padload.spice
 
 .param vdd=3.3 vddd=1.2 level=0.45 charge=220p
 .param other={level < 0.3 ? 0.45 : 0.2}
@@ -53,20 +59,53 @@ XCF in 0 cap_cmim w=115.5u l=115.5u
 * DUT
 XDUT in out out vbuf vdd 0 cvc_levelbuf
 
+* CASCODE BIAS
+Xcasbias vcasp vcasn vdd 0 cvc_casbias
+
 * SHIELD SWITCH
 Vstep_enable step_src 0 PWL(0 0 5u 0 5.001u {vddd})
 Rstep_enable step_src step_in 1k
 Xstep_driver step step_in vddd 0 sg13g2_buf_1
-Xswitch out shield step vdd vddd 0 cvc_switch_l
+Xswitch out shield step vdd vddd 0 vcasp vcasn cvc_switch_l
+
+* OTHER LEVEL
+* The second shield switch holds the bus at the other level and opens one 100 ns clock before the step, as the
+* sequencer does. An .ic would not hold the bus, because the transient fallback below ignores it.
+Vother other_level 0 {other*vdd}
+Vhold_enable hold_src 0 PWL(0 {vddd} 4.9u {vddd} 4.901u 0)
+Rhold_enable hold_src hold_in 1k
+Xhold_driver hold hold_in vddd 0 sg13g2_buf_1
+Xhold other_level shield hold vdd vddd 0 vcasp vcasn cvc_switch_l
 
 * LOAD
-* The bus starts from the other level and is sized for the same charge at every supply.
+* Cbus is sized for the same charge at every supply, and the circuit's own load below adds to it.
 Cbus shield 0 {charge/(0.25*vdd)}
-.ic v(shield)={other*vdd}
+
+* SHIELD PIN AND BUS
+Xshield_pad shield vdd 0 cvc_padload
+XCW1 shield 0 cparasitic c=670f ; bus wiring and sensor-sleeve plates, estimated
+
+* PARKED REFERENCES
+Xrefs r1 r2 0 cvc_refs
+Xpad1 r1 vdd 0 cvc_padload
+Xpad2 r2 vdd 0 cvc_padload
+Rpark_enable vddd park_in 1k
+Xpark1_driver park1 park_in vddd 0 sg13g2_buf_1
+Xpark2_driver park2 park_in vddd 0 sg13g2_buf_1
+Xpark1 r1 shield park1 vdd vddd 0 vcasp vcasn cvc_switch_s
+Xpark2 r2 shield park2 vdd vddd 0 vcasp vcasn cvc_switch_s
 
 * ANALYSIS
 .save v(out)
 .control
+
+* OPERATING POINT
+* Newton and the stepping methods fail on the switch latches, whose cascode midpoints are held only by
+* leakage, so the point comes from a 100 us transient from zero. Its steps stay at 10 ns, because longer ones
+* fail at the first time point.
+optran 0 0 0 10n 100u 0
+
+* STEP
 tran 1n 27u 0 5n
 
 * SETTLING

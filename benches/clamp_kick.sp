@@ -16,51 +16,70 @@ llashieldcvc clamp kick at release
 .include ../spice/cvc_levelgen.spice
 .include ../spice/cvc_switch_l.spice
 .include ../spice/cvc_switch_s.spice
+.include ../spice/cvc_casbias.spice
 .include ../spice/cvc_refs.spice
 .include ../spice/cvc_padload.spice
 .include ../spice/cvc_cds.spice
 .include ../spice/cvc_core.spice
+.include ../spice/cvc_channel_open.spice
 
 * PARAMETERS
 .param vdd=3.3 vddd=1.2 cx=30p cp1=300p cp2=150p
 .param kick=1 close_at=4u hold=1.6u
 
-* CHANNEL AROUND THE CORE
-.include channel_fixture.spice
-
 * SUPPLIES
 Vvdd vdd 0 {vdd}
 Vvddd vddd 0 {vddd}
+Ibias vdd ibias 10u
+Rbias_source vdd ibias 50meg
 
 * CONTROLS
 * Step R in short: reset with the sensor parked, then select it, all at V_H. The clamp then pulls cds_out
-* by the parameter kick and opens after the hold time, as in every step.
-Vexc_l exc_l 0 0
-Vexc_h exc_h 0 {vddd}
+* by the parameter kick and opens after the hold time, as in every step. Each control reaches the channel
+* through a kit buffer, as from the sequencer.
+Vhigh high_source 0 {vddd}
+Vlow low_source 0 0
 Vrst rst_source 0 pwl(0 {vddd} 1u {vddd} 1.002u 0)
-Rrst rst_source rst 1k
 Vpark3 park3_source 0 pwl(0 {vddd} 1.1u {vddd} 1.102u 0)
-Rpark3 park3_source park3 1k
 Vsel3 sel3_source 0 pwl(0 0 1.2u 0 1.202u {vddd})
-Rsel3 sel3_source sel3 1k
 Vclamp clamp_source 0 pwl(0 0 {close_at} 0 {close_at + 2n} {vddd} {close_at + hold} {vddd} {close_at + hold + 2n} 0)
-Rclamp clamp_source clamp 1k
+Rhigh high_source high_in 1k
+Rlow low_source low_in 1k
+Rrst rst_source rst_in 1k
+Rpark3 park3_source park3_in 1k
+Rsel3 sel3_source sel3_in 1k
+Rclamp clamp_source clamp_in 1k
+Xhigh high high_in vddd 0 sg13g2_buf_1
+Xlow low low_in vddd 0 sg13g2_buf_1
+Xrst rst rst_in vddd 0 sg13g2_buf_1
+Xpark3 park3 park3_in vddd 0 sg13g2_buf_1
+Xsel3 sel3 sel3_in vddd 0 sg13g2_buf_1
+Xclamp clamp clamp_in vddd 0 sg13g2_buf_1
 
 * DUT
-Xdut out out sum 0 exc_h rst sel3 park3 clamp vdd vddd channel_fixture
-.ic v(xdut.cds_out)={0.45*vdd + kick}
+* The references stay parked and unselected.
+Xdut vdd vddd 0 ibias sen shield cds_out low high rst low low sel3 high high park3 clamp out out sum cvc_channel_open
+.ic v(cds_out)={0.45*vdd + kick}
+
+* SENSOR, LEAD AND ADC
+Xsensor_pad sen vdd 0 cvc_padload
+Xshield_pad shield vdd 0 cvc_padload
+Csensor sen 0 {cx}
+Ccore_shield sen shield {cp1}
+Cshield shield 0 {cp2}
+Cadc cds_out 0 2p
 
 * STARTING POINT
 .nodeset v(xdut.vl)={0.2*vdd} v(xdut.vh)={0.45*vdd} v(xdut.vcl)={0.45*vdd} v(xdut.vplus)={0.45*vdd}
-+ v(xdut.shield)={0.45*vdd} v(xdut.sen)={0.45*vdd} v(xdut.r1)={0.45*vdd} v(xdut.r2)={0.45*vdd}
++ v(shield)={0.45*vdd} v(sen)={0.45*vdd} v(xdut.r1)={0.45*vdd} v(xdut.r2)={0.45*vdd}
 + v(out)={0.45*vdd} v(sum)={0.45*vdd}
 
 * ANALYSIS
-.save v(out) v(xdut.cds_out) v(xdut.vcl)
+.save v(out) v(cds_out) v(xdut.vcl)
 .tran 2n {close_at + hold + 6u} 0 20n
 .meas tran out_before find v(out) at={close_at - 0.1u}
-.meas tran cds_before find v(xdut.cds_out) at={close_at - 0.1u}
-.meas tran cds_after find v(xdut.cds_out) at={close_at + hold - 0.1u}
+.meas tran cds_before find v(cds_out) at={close_at - 0.1u}
+.meas tran cds_after find v(cds_out) at={close_at + hold - 0.1u}
 .meas tran out_release find v(out) at={close_at + hold}
 .meas tran out_final find v(out) at={close_at + hold + 5.9u}
 .meas tran step_v param='cds_before - cds_after'

@@ -10,86 +10,175 @@ llashieldcvc charge amplifier loop gain, broken between the core's out and fb
 .include sg13g2_stdcell.spice
 
 * BLOCKS
+* The channel's own cells and wiring: the loop is broken only at the core's out and fb pins, which
+* cvc_channel_open brings out and cvc_channel joins.
 .include ../spice/cvc_opamp.spice
 .include ../spice/cvc_bias.spice
 .include ../spice/cvc_levelbuf.spice
 .include ../spice/cvc_levelgen.spice
 .include ../spice/cvc_switch_l.spice
 .include ../spice/cvc_switch_s.spice
+.include ../spice/cvc_casbias.spice
 .include ../spice/cvc_refs.spice
 .include ../spice/cvc_padload.spice
 .include ../spice/cvc_cds.spice
 .include ../spice/cvc_core.spice
+.include ../spice/cvc_channel_open.spice
 
 * PARAMETERS
-.param vdd=3.3 vddd=1.2 cx=30p cp1=300p cp2=150p
-
-* CHANNEL AROUND THE CORE
-* The channel as in cvc_channel, held in step 1 (V+ and the shield at V_H) with the CDS clamp closed.
-* A 1 Gohm path from fb to the summing node sets the operating point and is open at every frequency measured.
-.include channel_fixture.spice
+* follower = 0 measures the charge amplifier with the sensor selected, follower = 1 the reset follower
+* (rst closed, no input selected, every input parked). The control section runs both.
+.param vdd=3.3 vddd=1.2 cx=30p cp1=300p cp2=150p follower=0
 
 * SUPPLIES
 Vvdd vdd 0 {vdd}
 Vvddd vddd 0 {vddd}
-Vhigh en_high 0 {vddd}
 
-* DUT
-* Sensor selected with rst open, and the reset follower with no input selected.
-Xselected out_a fb_a sum_a 0 en_high 0 en_high 0 en_high vdd vddd channel_fixture
-Rbias_point fb_a sum_a 1g
-Xreset out_b fb_b sum_b 0 en_high en_high 0 en_high en_high vdd vddd channel_fixture
+* CONTROLS
+* Each control through a kit buffer as the sequencer drives it. Step 1 of a period: V+ and the shield at
+* V_H, the CDS clamp closed.
+Vexc_l exc_l_logic 0 0
+Vexc_h exc_h_logic 0 {vddd}
+Vrst rst_logic 0 {vddd*follower}
+Vsel1 sel1_logic 0 0
+Vsel2 sel2_logic 0 0
+Vsel3 sel3_logic 0 {vddd*(1 - follower)}
+Vpark1 park1_logic 0 {vddd}
+Vpark2 park2_logic 0 {vddd}
+Vpark3 park3_logic 0 {vddd*follower}
+Vclamp clamp_logic 0 {vddd}
+Xexc_l_out exc_l exc_l_logic vddd 0 sg13g2_buf_1
+Xexc_h_out exc_h exc_h_logic vddd 0 sg13g2_buf_1
+Xrst_out rst rst_logic vddd 0 sg13g2_buf_1
+Xsel1_out sel1 sel1_logic vddd 0 sg13g2_buf_1
+Xsel2_out sel2 sel2_logic vddd 0 sg13g2_buf_1
+Xsel3_out sel3 sel3_logic vddd 0 sg13g2_buf_1
+Xpark1_out park1 park1_logic vddd 0 sg13g2_buf_1
+Xpark2_out park2 park2_logic vddd 0 sg13g2_buf_1
+Xpark3_out park3 park3_logic vddd 0 sg13g2_buf_1
+Xclamp_out clamp clamp_logic vddd 0 sg13g2_buf_1
 
-* STARTING POINT
-* Two channels with six class-AB buffers failed gmin stepping from zero, so every level starts near its value.
-.nodeset v(xselected.vl)={0.2*vdd} v(xselected.vh)={0.45*vdd} v(xselected.vcl)={0.45*vdd}
-+ v(xselected.vplus)={0.45*vdd} v(xselected.shield)={0.45*vdd} v(xselected.sen)={0.45*vdd}
-+ v(xselected.r1)={0.45*vdd} v(xselected.r2)={0.45*vdd} v(xselected.cds_out)={0.45*vdd} v(xreset.vl)={0.2*vdd}
-+ v(xreset.vh)={0.45*vdd} v(xreset.vcl)={0.45*vdd} v(xreset.vplus)={0.45*vdd} v(xreset.shield)={0.45*vdd}
-+ v(xreset.sen)={0.45*vdd} v(xreset.r1)={0.45*vdd} v(xreset.r2)={0.45*vdd} v(xreset.cds_out)={0.45*vdd}
-+ v(out_a)={0.45*vdd} v(fb_a)={0.45*vdd} v(sum_a)={0.45*vdd} v(out_b)={0.45*vdd} v(fb_b)={0.45*vdd}
-+ v(sum_b)={0.45*vdd}
+* CHANNEL
+Ibias vdd ibias 10u
+Rbias vdd ibias 50meg
+Xdut vdd vddd 0 ibias sen shield cds exc_l exc_h rst sel1 sel2 sel3 park1 park2 park3 clamp out fb sum cvc_channel_open
+* With the sensor selected and rst open, 1 Gohm from fb to the summing node sets the operating point; it is
+* open at every frequency measured.
+Rbias_point fb sum 1g
+
+* OUTSIDE THE CHIP
+Xsensor_pad sen vdd 0 cvc_padload
+Xshield_pad shield vdd 0 cvc_padload
+Csensor sen 0 {cx}
+Ccore_shield sen shield {cp1}
+Cshield shield 0 {cp2}
+Cadc cds 0 2p
 
 * LOOP PROBES
-* Voltage injected in series and current into the driving side, one run each.
-Vprobe_a fb_a out_a dc 0 ac 1
-Iprobe_a 0 out_a dc 0 ac 0
-Vprobe_b fb_b out_b dc 0 ac 1
-Iprobe_b 0 out_b dc 0 ac 0
+Vprobe fb out dc 0 ac 1
+Iprobe 0 out dc 0 ac 0
 
 * ANALYSIS
-.save v(out_a) v(fb_a) v(out_b) v(fb_b) i(Vprobe_a) i(Vprobe_b)
+.save v(out) v(fb) i(Vprobe)
 .control
-ac dec 40 10 1g
-alter Vprobe_a ac = 0
-alter Vprobe_b ac = 0
-alter Iprobe_a ac = 1
-alter Iprobe_b ac = 1
-ac dec 40 10 1g
+foreach mode 0 1
+  alterparam follower = $mode
+  reset
+  unset plot_v
+  unset plot_i
 
-let voltage_a = -ac1.v(out_a)/ac1.v(fb_a)
-let current_a = -(1 + ac2.i(vprobe_a))/ac2.i(vprobe_a)
-let loop_a = (voltage_a*current_a - 1)/(voltage_a + current_a + 2)
-let voltage_b = -ac1.v(out_b)/ac1.v(fb_b)
-let current_b = -(1 + ac2.i(vprobe_b))/ac2.i(vprobe_b)
-let loop_b = (voltage_b*current_b - 1)/(voltage_b + current_b + 2)
-let gain_a = db(loop_a)
-let phase_a = 180/pi*cph(loop_a)
-let gain_b = db(loop_b)
-let phase_b = 180/pi*cph(loop_b)
+  * After a transient operating point ngspice keeps each ESD diode's last transient conductance (its
+  * capacitance over the time step) as its small-signal conductance, so the pads' junction capacitance is
+  * zeroed, as in the level buffer's loop bench.
+  altermod diodevdd_mod cj0=0
+  altermod diodevss_mod cj0=0
 
-meas ac ugf_selected when gain_a=0 fall=1
-meas ac phase_selected find phase_a at=ugf_selected
-meas ac ugf_reset when gain_b=0 fall=1
-meas ac phase_reset find phase_b at=ugf_reset
-let pm_selected_deg = 180 + phase_selected
-let pm_reset_deg = 180 + phase_reset
-let ugf_selected_mhz = ugf_selected/1e6
-let ugf_reset_mhz = ugf_reset/1e6
-let pm_deg = pm_selected_deg
-if pm_reset_deg < pm_selected_deg
-  let pm_deg = pm_reset_deg
+  * INJECTIONS
+  * Voltage injected in series, then current into the driving side. Newton, gmin and source stepping all
+  * fail on the switch latches, whose cascode midpoints are held only by leakage, so each operating point
+  * comes from a 10 us transient from zero with the supplies ramped over 5 us, as the channel powers up.
+  * At some points the first step of 20 ns ends in NaN, so the step is halved and the point retried.
+  foreach probe 1 2
+    if $probe = 1
+      alter Vprobe acmag = 1
+      alter Iprobe acmag = 0
+    else
+      alter Vprobe acmag = 0
+      alter Iprobe acmag = 1
+    end
+    setplot const
+    let points = 0
+    foreach step 20n 10n 5n
+      if points = 0
+        optran 0 0 0 $step 10u 5u
+        ac dec 20 100 100meg
+        let points = length(frequency)
+      end
+    end
+    if points > 0
+      if $probe = 1
+        let voltage_ratio = -v(out)/v(fb)
+        set plot_v = $curplot
+      else
+        let current_ratio = -(1 + i(Vprobe))/i(Vprobe)
+        set plot_i = $curplot
+      end
+    end
+  end
+
+  * UNITY CROSSING
+  * Found by interpolation on the vectors, so that no stale measure can feed pm_deg.
+  if $?plot_i
+    if $?plot_v
+      let loop = ({$plot_v}.voltage_ratio*current_ratio - 1)/({$plot_v}.voltage_ratio + current_ratio + 2)
+      let magnitude = mag(loop)
+      let phase = 180/pi*cph(loop)
+      let f = real(frequency)
+      let count = length(magnitude)
+      let k = 1
+      let found = 0
+      while k < count
+        if found = 0
+          if magnitude[k] < 1
+            if magnitude[k-1] >= 1
+              let r = ln(magnitude[k-1])/(ln(magnitude[k-1]) - ln(magnitude[k]))
+              let ugf = exp(ln(f[k-1]) + r*(ln(f[k]) - ln(f[k-1])))
+              let crossing_phase = phase[k-1] + r*(phase[k] - phase[k-1])
+              let found = 1
+            end
+          end
+        end
+        let k = k + 1
+      end
+      if found = 1
+        let margin = 180 + crossing_phase
+        let ugf_mhz = ugf/1e6
+        if $mode = 0
+          set pm_selected = "$&margin"
+          set ugf_selected = "$&ugf_mhz"
+        else
+          set pm_reset = "$&margin"
+          set ugf_reset = "$&ugf_mhz"
+        end
+      end
+    end
+  end
 end
-print pm_selected_deg pm_reset_deg ugf_selected_mhz ugf_reset_mhz pm_deg
+
+* Both crossings must be found, or pm_deg is not printed and the row gets no value.
+setplot const
+if $?pm_selected
+  if $?pm_reset
+    let pm_selected_deg = $pm_selected
+    let pm_reset_deg = $pm_reset
+    let ugf_selected_mhz = $ugf_selected
+    let ugf_reset_mhz = $ugf_reset
+    let pm_deg = pm_selected_deg
+    if pm_reset_deg < pm_selected_deg
+      let pm_deg = pm_reset_deg
+    end
+    print pm_selected_deg pm_reset_deg ugf_selected_mhz ugf_reset_mhz pm_deg
+  end
+end
 .endc
 .end

@@ -1,14 +1,21 @@
-Open-loop gain and common-mode offset shift of cvc_opamp
+Open-loop gain and common-mode offset shift of cvc_opamp, reached through cvc_core
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
+.lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
 .include ../spice/cvc_opamp.spice
 .include ../spice/cvc_bias.spice
+.include ../spice/cvc_switch_l.spice
+.include ../spice/cvc_switch_s.spice
+.include ../spice/cvc_casbias.spice
+.include ../spice/cvc_core.spice
 .param vdd=3.3 vddd=1.2 vo=1.35
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vamp vdd vdd_amp 0
+Vddd vddd 0 {vddd}
 
 * BIAS CURRENT
 Ibias vdd ibias 10u
@@ -16,8 +23,14 @@ Rbias vdd ibias 50Meg
 Cbias vdd ibias 3p
 
 * DUT
+* The op-amp is reached through the core, with rst and the three transfer switches held open. Both ends of
+* every switch sit on inm, so that a latch that settles closed during the operating point search cannot
+* break the servo loop, while their junctions still load the summing node as in the channel.
 Xbias ibias vbn vbp vcn vcp vbuf vdd 0 cvc_bias
-Xamp inp inm out vbn vbp vcn vcp vdd_amp 0 cvc_opamp
+Xcasbias vcasp vcasn vdd 0 cvc_casbias
+Xcore inp inm out inm inm inm inm open open open open vbn vbp vcn vcp vcasp vcasn vdd_amp vddd 0 cvc_core
+Ropen_source 0 open_in 1k
+Xopen open open_in vddd 0 sg13g2_buf_1
 
 * INPUTS
 * The common mode steps from V_L to V_H as level goes from 0 to 1.

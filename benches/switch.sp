@@ -1,10 +1,11 @@
-Transmission-gate switches, on resistance, timing, idle current and power-up
+Transmission-gate switches, on resistance, timing, gate stress, idle current and power-up
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
+.include ../spice/cvc_casbias.spice
 .include ../spice/cvc_switch_l.spice
 .include ../spice/cvc_switch_s.spice
 
@@ -18,6 +19,13 @@ Vsupply_l vdd vdd_l 0
 Vlogic_l vddd vddd_l 0
 Vsupply_s vdd vdd_s 0
 Vlogic_s vddd vddd_s 0
+Vground ground 0 0
+
+* CASCODE BIAS
+* Every switch on VDD shares one bias, as in the channel, so the gate kicks of
+* all of them add up here.
+Vbias vdd vdd_bias 0
+Xcasbias vcasp vcasn vdd_bias 0 cvc_casbias
 
 * ENABLE
 * Closed from 0.1 to 1.1 us with a at 0.6 V, then from 3 to 4 us with a at 1.5 V.
@@ -27,24 +35,58 @@ Xbuffer_l en_l enable vddd 0 sg13g2_buf_1
 Xbuffer_s en_s enable vddd 0 sg13g2_buf_1
 
 * DUT
-Xl a_l b_l en_l vdd_l vddd_l 0 cvc_switch_l
-Xs a_s b_s en_s vdd_s vddd_s 0 cvc_switch_s
+Xl a_l b_l en_l vdd_l vddd_l 0 vcasp vcasn cvc_switch_l
+Xs a_s b_s en_s vdd_s vddd_s 0 vcasp vcasn cvc_switch_s
 
 * LOAD
 * The level buffer output is modelled as 100 ohm, and b carries the charge
-* injection capacitor of each use.
+* injection capacitor of each use. The 1 Gohm resistors only start b at the
+* level of a, and move it by less than 0.1 fC in the injection window.
 Vlevel level 0 PWL(0 0.6 2u 0.6 2.1u 1.5)
 Rlevel_l level a_l 100
 Rlevel_s level a_s 100
 Cload_l b_l 0 50p
 Cload_s b_s 0 8p
+Rstart_l level b_l 1g
+Rstart_s level b_s 1g
+
+* TERMINAL EXTREMES
+* A second pair switches on the same enable with a and b at the ends of the
+* range, 0.3 V and VDD - 0.3 V. The two ends sit apart while the switch is open
+* and together while it is closed, first low and then high, which gives each
+* device of the transmission gate its largest gate voltage. b is held through
+* 10 kohm (large) or 100 kohm (small) so that the closed switch pulls it to a.
+Vnear near 0 PWL(0 0.3 2u 0.3 2.1u {vdd-0.3})
+Vfar far 0 PWL(0 {vdd-0.3} 2u {vdd-0.3} 2.1u 0.3)
+Xbuffer_le en_le enable vddd 0 sg13g2_buf_1
+Xbuffer_se en_se enable vddd 0 sg13g2_buf_1
+Xle a_le b_le en_le vdd vddd 0 vcasp vcasn cvc_switch_l
+Xse a_se b_se en_se vdd vddd 0 vcasp vcasn cvc_switch_s
+Rnear_l near a_le 100
+Rnear_s near a_se 100
+Rfar_l far b_le 10k
+Rfar_s far b_se 100k
+Cfar_l b_le 0 50p
+Cfar_s b_se 0 8p
+
+* VDDD DOWN
+* VDD is up and VDDD is held at 0, with 1 V between the terminals.
+Vlogic_0 vddd_0 0 0
+Xbuffer_l0 en_l0 ground vddd_0 0 sg13g2_buf_1
+Xbuffer_s0 en_s0 ground vddd_0 0 sg13g2_buf_1
+Xl0 a_l0 b_l0 en_l0 vdd vddd_0 0 vcasp vcasn cvc_switch_l
+Xs0 a_s0 b_s0 en_s0 vdd vddd_0 0 vcasp vcasn cvc_switch_s
+Vhigh_l0 a_l0 0 {0.2*vdd + 1}
+Vhigh_s0 a_s0 0 {0.2*vdd + 1}
+Vlow_l0 b_l0 0 {0.2*vdd}
+Vlow_s0 b_s0 0 {0.2*vdd}
 
 * ON RESISTANCE
 * Both ends are held by sources 10 mV apart and swept together.
 Xbuffer_rl en_rl vddd vddd 0 sg13g2_buf_1
 Xbuffer_rs en_rs vddd vddd 0 sg13g2_buf_1
-Xrl a_rl b_rl en_rl vdd vddd 0 cvc_switch_l
-Xrs a_rs b_rs en_rs vdd vddd 0 cvc_switch_s
+Xrl a_rl b_rl en_rl vdd vddd 0 vcasp vcasn cvc_switch_l
+Xrs a_rs b_rs en_rs vdd vddd 0 vcasp vcasn cvc_switch_s
 Vcommon common 0 1.5
 Vron_l common a_rl 0
 Vron_s common a_rs 0
@@ -57,15 +99,20 @@ Vdrop_s common b_rs 10m
 * here and keep 1 V across the switch once VDD passes 1.25 V. The current is
 * taken as the mean of what enters a and what leaves b, because the gate swing
 * couples the same charge out of both ends. en is held low until both supplies
-* are up, then raised to show that each switch still closes.
+* are up, then raised to show that each switch still closes. Each order has its
+* own cascode bias, which comes up with its VDD.
 Vsupply_1 vdd_1 0 PWL(0 0 1u 0 {1u+ramp} {vdd})
 Vlogic_1 vddd_1 0 PWL(0 0 {1u+lead} 0 {1u+lead+ramp} {vddd})
 Vsupply_2 vdd_2 0 PWL(0 0 {1u+lead} 0 {1u+lead+ramp} {vdd})
 Vlogic_2 vddd_2 0 PWL(0 0 1u 0 {1u+ramp} {vddd})
+Xcasbias_1 vcasp_1 vcasn_1 vdd_1 0 cvc_casbias
+Xcasbias_2 vcasp_2 vcasn_2 vdd_2 0 cvc_casbias
 Vlate late_src 0 PWL(0 0 45u 0 45.001u {vddd})
 Rlate late_src late 100
-Xbuffer_1 en_1 late vddd_1 0 sg13g2_buf_1
-Xbuffer_2 en_2 late vddd_2 0 sg13g2_buf_1
+Xbuffer_l1 en_l1 late vddd_1 0 sg13g2_buf_1
+Xbuffer_s1 en_s1 late vddd_1 0 sg13g2_buf_1
+Xbuffer_l2 en_l2 late vddd_2 0 sg13g2_buf_1
+Xbuffer_s2 en_s2 late vddd_2 0 sg13g2_buf_1
 Bhigh_1 high_1 0 V = min(V(vdd_1), 0.2*V(vdd_1) + 1)
 Blow_1 low_1 0 V = 0.2*V(vdd_1)
 Bhigh_2 high_2 0 V = min(V(vdd_2), 0.2*V(vdd_2) + 1)
@@ -74,10 +121,10 @@ Vidle_1 vdd_1 vdd_dut_1 0
 Vidle_2 vdd_2 vdd_dut_2 0
 Vidle_logic_1 vddd_1 vddd_dut_1 0
 Vidle_logic_2 vddd_2 vddd_dut_2 0
-Xl1 a_l1 b_l1 en_1 vdd_dut_1 vddd_dut_1 0 cvc_switch_l
-Xs1 a_s1 b_s1 en_1 vdd_dut_1 vddd_dut_1 0 cvc_switch_s
-Xl2 a_l2 b_l2 en_2 vdd_dut_2 vddd_dut_2 0 cvc_switch_l
-Xs2 a_s2 b_s2 en_2 vdd_dut_2 vddd_dut_2 0 cvc_switch_s
+Xl1 a_l1 b_l1 en_l1 vdd_dut_1 vddd_dut_1 0 vcasp_1 vcasn_1 cvc_switch_l
+Xs1 a_s1 b_s1 en_s1 vdd_dut_1 vddd_dut_1 0 vcasp_1 vcasn_1 cvc_switch_s
+Xl2 a_l2 b_l2 en_l2 vdd_dut_2 vddd_dut_2 0 vcasp_2 vcasn_2 cvc_switch_l
+Xs2 a_s2 b_s2 en_s2 vdd_dut_2 vddd_dut_2 0 vcasp_2 vcasn_2 cvc_switch_s
 Vfeed_l1 high_1 a_l1 0
 Vfeed_s1 high_1 a_s1 0
 Vfeed_l2 high_2 a_l2 0
@@ -87,8 +134,38 @@ Vpass_s1 b_s1 low_1 0
 Vpass_l2 b_l2 low_2 0
 Vpass_s2 b_s2 low_2 0
 
+* STARTING POINT
+* Every cell that starts with VDD and VDDD up is given its latch state,
+* because the operating point of all of them together failed without it. The
+* cells with VDDD down are left to find their own state.
+.nodeset v(xl.close_n)={vdd} v(xl.open_n)={0.25*vdd + 1} v(xl.ngate)=0 v(xl.pgate)={vdd}
+.nodeset v(xs.close_n)={vdd} v(xs.open_n)={0.25*vdd + 1} v(xs.ngate)=0 v(xs.pgate)={vdd}
+.nodeset v(xle.close_n)={vdd} v(xle.open_n)={0.25*vdd + 1} v(xle.ngate)=0 v(xle.pgate)={vdd}
+.nodeset v(xse.close_n)={vdd} v(xse.open_n)={0.25*vdd + 1} v(xse.ngate)=0 v(xse.pgate)={vdd}
+.nodeset v(xrl.open_n)={vdd} v(xrl.close_n)={0.25*vdd + 1} v(xrl.pgate)=0 v(xrl.ngate)={vdd}
+.nodeset v(xrs.open_n)={vdd} v(xrs.close_n)={0.25*vdd + 1} v(xrs.pgate)=0 v(xrs.ngate)={vdd}
+
 * ANALYSIS
 .control
+
+* VDDD DOWN, OPERATING POINT
+op
+let down_ngate_l = v(xl0.ngate)
+let down_pgate_l = v(xl0.pgate)
+let down_ngate_s = v(xs0.ngate)
+let down_pgate_s = v(xs0.pgate)
+let down_por = min(v(xl0.por), v(xs0.por))
+let down_current = 1e9*max(abs(i(Vhigh_l0)), abs(i(Vhigh_s0)))
+let bias = 1e6*abs(i(Vbias))
+echo "vddd_down_ngate_l_v = $&down_ngate_l"
+echo "vddd_down_pgate_l_v = $&down_pgate_l"
+echo "vddd_down_ngate_s_v = $&down_ngate_s"
+echo "vddd_down_pgate_s_v = $&down_pgate_s"
+echo "vddd_down_por_v = $&down_por"
+echo "vddd_down_current_na = $&down_current"
+echo "bias_ua = $&bias"
+
+* ON RESISTANCE
 save i(Vron_l) i(Vron_s)
 dc Vcommon 0.3 2.9 0.02
 let ron_l = 0.01/abs(i(Vron_l))
@@ -98,12 +175,27 @@ let ron_s_max = vecmax(ron_s)
 echo "ron_l_max_ohm = $&ron_l_max"
 echo "ron_s_max_ohm = $&ron_s_max"
 
-save v(vdd) v(vddd) v(en_l) v(en_s) v(b_l) v(b_s)
-+ v(xl.ngate) v(xl.pgate) v(xs.ngate) v(xs.pgate)
+* TRANSIENT
+* Every node of the stress instances is kept, because the largest gate,
+* drain and source voltages are taken from them below.
+set stressed = ( l le l0 l1 l2 s se s0 s1 s2 )
+set supplies = ( vdd_l vdd vdd vdd_dut_1 vdd_dut_2 vdd_s vdd vdd vdd_dut_1 vdd_dut_2 )
+set logic = ( vddd_l vddd vddd_0 vddd_dut_1 vddd_dut_2 vddd_s vddd vddd_0 vddd_dut_1 vddd_dut_2 )
+set lows = ( vcasp vcasp vcasp vcasp_1 vcasp_2 vcasp vcasp vcasp vcasp_1 vcasp_2 )
+set highs = ( vcasn vcasn vcasn vcasn_1 vcasn_2 vcasn vcasn vcasn vcasn_1 vcasn_2 )
+set inner = ( en_n close_foot open_foot close_mid open_mid close_n open_n ngate_high ngate ngate_low pgate_high pgate pgate_low por )
+save v(vdd) v(vddd) v(vddd_0) v(ground) v(vcasp) v(vcasn) v(vcasp_1) v(vcasn_1) v(vcasp_2) v(vcasn_2)
++ v(vdd_dut_1) v(vddd_dut_1) v(vdd_dut_2) v(vddd_dut_2) v(vdd_l) v(vddd_l) v(vdd_s) v(vddd_s)
 + i(Vsupply_l) i(Vlogic_l) i(Vsupply_s) i(Vlogic_s)
 + i(Vpass_l1) i(Vpass_s1) i(Vpass_l2) i(Vpass_s2)
 + i(Vfeed_l1) i(Vfeed_s1) i(Vfeed_l2) i(Vfeed_s2)
 + i(Vidle_1) i(Vidle_2) i(Vidle_logic_1) i(Vidle_logic_2)
+foreach cell $stressed
+  save v(a_{$cell}) v(b_{$cell}) v(en_{$cell})
+  foreach node $inner
+    save v(x{$cell}.{$node})
+  end
+end
 tran 1n 60u 0 20n
 
 let half_vdd = vecmax(v(vdd))/2
@@ -130,6 +222,34 @@ let delay_on = 1e9*max(max(on_ln, on_lp), max(on_sn, on_sp))
 let delay_off = 1e9*max(max(off_ln, off_lp), max(off_sn, off_sp))
 echo "delay_on_ns = $&delay_on"
 echo "delay_off_ns = $&delay_off"
+
+* driver overlap
+* The pull-up of a gate counts as on while its gate is more than 0.5 V below
+* VDD, and the pull-down while its gate is above 0.5 V. The time both are on is
+* summed over the first close and open cycle.
+let quiet = vecmax(v(vdd)) - 0.5
+let both_ln = (v(xl.close_n) lt quiet) and (v(xl.en_n) gt 0.5)
+let both_lp = (v(xl.open_n) lt quiet) and (v(en_l) gt 0.5)
+let both_sn = (v(xs.close_n) lt quiet) and (v(xs.en_n) gt 0.5)
+let both_sp = (v(xs.open_n) lt quiet) and (v(en_s) gt 0.5)
+let overlap_ln = 1
+let overlap_lp = 1
+let overlap_sn = 1
+let overlap_sp = 1
+meas tran overlap_ln integ both_ln from=0.05u to=1.95u
+meas tran overlap_lp integ both_lp from=0.05u to=1.95u
+meas tran overlap_sn integ both_sn from=0.05u to=1.95u
+meas tran overlap_sp integ both_sp from=0.05u to=1.95u
+let overlap_l = 1e9*max(overlap_ln, overlap_lp)
+let overlap_s = 1e9*max(overlap_sn, overlap_sp)
+echo "overlap_l_ns = $&overlap_l"
+echo "overlap_s_ns = $&overlap_s"
+
+* kick on the shared cascode bias
+let kick_p = vecmax(abs(v(vcasp) - v(vcasp)[0]))
+let kick_n = vecmax(abs(v(vcasn) - v(vcasn)[0]))
+let cas_kick = 1e3*max(kick_p, kick_n)
+echo "cas_kick_mv = $&cas_kick"
 
 * idle current of one large and one small switch, open then closed
 let idle_open_1 = 1
@@ -216,6 +336,125 @@ let release_l = 1/min(closed_l1, closed_l2)
 let release_s = 1/min(closed_s1, closed_s2)
 echo "release_l_ohm = $&release_l"
 echo "release_s_ohm = $&release_s"
+
+* gate stress
+* Each device of both cells is given as name, drain, gate and source. The
+* largest |V_GS|, |V_GD| and |V_DS| of each over every stress instance and the
+* whole run is printed, then the largest of all with the device that sets it.
+* The time a gate spends more than 3.3 V from its source or drain is counted
+* from 3.305 V, so that the ends of the terminal range, 3.300 V by design, do
+* not count.
+let steps = length(time)
+let step = time[1,steps - 1] - time[0,steps - 2]
+let over_l = 0
+let over_s = 0
+set over_l_worst = none
+set over_s_worst = none
+let stress_vgs_l = vector(27)*0
+let stress_vgd_l = vector(27)*0
+let stress_vds_l = vector(27)*0
+let stress_vgs_s = vector(27)*0
+let stress_vgd_s = vector(27)*0
+let stress_vds_s = vector(27)*0
+let vgs_max = 0
+let vgd_max = 0
+let vds_max = 0
+set vgs_worst = none
+set vgd_worst = none
+set vds_worst = none
+let instance = 1
+foreach cell $stressed
+  set x = x{$cell}
+  set hv = $supplies[$&instance]
+  set lv = $logic[$&instance]
+  set cp = $lows[$&instance]
+  set cn = $highs[$&instance]
+  set table = ( xm1 {$x}.en_n en_{$cell} ground xm2 {$x}.en_n en_{$cell} $lv
+  + xm3 {$x}.close_foot en_{$cell} ground xm4 {$x}.open_foot {$x}.en_n ground
+  + xm5 {$x}.close_mid $cn {$x}.close_foot xm6 {$x}.open_mid $cn {$x}.open_foot
+  + xm7 {$x}.close_mid $cp {$x}.close_n xm8 {$x}.open_mid $cp {$x}.open_n
+  + xm9 {$x}.close_n {$x}.open_n $hv xm10 {$x}.open_n {$x}.close_n $hv
+  + xm11 {$x}.ngate_high {$x}.close_n $hv xm12 {$x}.ngate $cp {$x}.ngate_high
+  + xm13 {$x}.ngate $cn {$x}.ngate_low xm14 {$x}.ngate_low {$x}.en_n ground
+  + xm15 {$x}.pgate_high {$x}.open_n $hv xm16 {$x}.pgate $cp {$x}.pgate_high
+  + xm17 {$x}.pgate $cn {$x}.pgate_low xm18 {$x}.pgate_low en_{$cell} ground
+  + xm19 {$x}.close_n $cn $hv xm20 {$x}.open_n $cn $hv xm21 {$x}.por $lv ground xm22 {$x}.por $cn $hv
+  + xm23 ground $cp {$x}.por xm24 {$x}.open_foot {$x}.por ground xm25 {$x}.ngate_low {$x}.por ground
+  + xm26 a_{$cell} {$x}.ngate b_{$cell} xm27 a_{$cell} {$x}.pgate b_{$cell} )
+  let device = 0
+  let word = 1
+  repeat 27
+    let drain = word + 1
+    let gate = word + 2
+    let source = word + 3
+    let gate_source = abs(v($table[$&gate]) - v($table[$&source]))
+    let gate_drain = abs(v($table[$&gate]) - v($table[$&drain]))
+    let vgs = vecmax(gate_source)
+    let vgd = vecmax(gate_drain)
+    let vds = vecmax(abs(v($table[$&drain]) - v($table[$&source])))
+    let over = (gate_source gt 3.305) or (gate_drain gt 3.305)
+    let over_time = mean(over[0,steps - 2]*step)*(steps - 1)
+    if instance <= 5
+      let stress_vgs_l[device] = max(stress_vgs_l[device], vgs)
+      let stress_vgd_l[device] = max(stress_vgd_l[device], vgd)
+      let stress_vds_l[device] = max(stress_vds_l[device], vds)
+      if over_time > over_l
+        let over_l = over_time
+        set over_l_worst = "{$x}.$table[$&word]"
+      end
+    else
+      let stress_vgs_s[device] = max(stress_vgs_s[device], vgs)
+      let stress_vgd_s[device] = max(stress_vgd_s[device], vgd)
+      let stress_vds_s[device] = max(stress_vds_s[device], vds)
+      if over_time > over_s
+        let over_s = over_time
+        set over_s_worst = "{$x}.$table[$&word]"
+      end
+    end
+    if vgs > vgs_max
+      let vgs_max = vgs
+      set vgs_worst = "{$x}.$table[$&word]"
+    end
+    if vgd > vgd_max
+      let vgd_max = vgd
+      set vgd_worst = "{$x}.$table[$&word]"
+    end
+    if vds > vds_max
+      let vds_max = vds
+      set vds_worst = "{$x}.$table[$&word]"
+    end
+    let device = device + 1
+    let word = word + 4
+  end
+  let instance = instance + 1
+end
+let device = 0
+let number = 1
+repeat 27
+  let value = stress_vgs_l[device]
+  echo "vgs_l_xm{$&number}_v = $&value"
+  let value = stress_vgd_l[device]
+  echo "vgd_l_xm{$&number}_v = $&value"
+  let value = stress_vds_l[device]
+  echo "vds_l_xm{$&number}_v = $&value"
+  let value = stress_vgs_s[device]
+  echo "vgs_s_xm{$&number}_v = $&value"
+  let value = stress_vgd_s[device]
+  echo "vgd_s_xm{$&number}_v = $&value"
+  let value = stress_vds_s[device]
+  echo "vds_s_xm{$&number}_v = $&value"
+  let device = device + 1
+  let number = number + 1
+end
+echo "vgs_max_v = $&vgs_max"
+echo "vgd_max_v = $&vgd_max"
+echo "vds_max_v = $&vds_max"
+echo "largest V_GS on $vgs_worst, V_GD on $vgd_worst, V_DS on $vds_worst"
+let over_l_ns = 1e9*over_l
+let over_s_ns = 1e9*over_s
+echo "over_l_ns = $&over_l_ns"
+echo "over_s_ns = $&over_s_ns"
+echo "longest time over 3.3 V on $over_l_worst and $over_s_worst"
 .endc
 
 .end

@@ -70,7 +70,7 @@ def main(folder):
     print(f"cds_peak_v = {np.max(measure.column(table, 'v(cds_out)')[inside]):.6f}")
     print(f"cds_low_v = {np.min(measure.column(table, 'v(cds_out)')[inside]):.6f}")
     openings = clamp_openings(time, measure.column(table, "v(clamp)"), instants)
-    spread = clamp_spread(time, measure.column(table, "v(xdut.vcl)"), openings, first)
+    spread = clamp_spread(time, measure.column(table, "v(xdut.xopen.vcl)"), openings, first)
     settling = reset_settling(time, measure.column(table, "v(xdut.out)"), instants, openings, first)
     print(f"vcl_spread_uv = {spread * 1e6:.3f}")
     print(f"v0_settle_uv = {settling * 1e6:.3f}")

@@ -171,8 +171,8 @@ def calibrate(level1, level2, level_x, reference1, reference2):
     return reference1 + (reference2 - reference1) * (level_x - level1) / (level2 - level1)
 
 
-def read(table, values, keep=2):
-    """The calibrated reading from the last `keep` whole rounds; earlier rounds are discarded."""
+def kept_rounds(table, keep=2):
+    """P of each signal in the last `keep` whole rounds, the ADC strobe times, and the index of the first kept X0."""
     time = column(table, "time")
     instants = rising_edges(time, column(table, "v(sample)", "sample"))
     samples = values_at(time, column(table, "v(cds_out)", "cds_out"), instants)
@@ -180,11 +180,16 @@ def read(table, values, keep=2):
     whole = rounds(periods(samples, codes))
     if len(whole) < keep + 1:
         raise MeasurementError(f"the run holds {len(whole)} whole rounds; {keep + 1} are needed, one to discard")
-    kept = np.array(whole[-keep:])
+    first = (len(whole) - keep) * len(SIGNALS) * STEPS_PER_PERIOD
+    return np.array(whole[-keep:]), instants, first
+
+
+def read(table, values, keep=2):
+    """The calibrated reading from the last `keep` whole rounds; earlier rounds are discarded."""
+    kept, instants, first = kept_rounds(table, keep)
     reference1, reference2 = reference_values(values)
     level1, level2, level_x = kept.mean(axis=0)
     per_round = [calibrate(*levels, reference1, reference2) for levels in kept]
-    first = (len(whole) - keep) * len(SIGNALS) * STEPS_PER_PERIOD
     return Reading(calibrate(level1, level2, level_x, reference1, reference2), per_round,
                    dict(zip(SIGNALS, (level1, level2, level_x))), (reference1, reference2), instants, first)
 

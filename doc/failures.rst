@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and the fix. Figures come from schematic
-runs at the corner named.
+Each entry is a failure met while building the design, with its cause and the fix. Figures come from schematic
+runs at the corner named, unless the entry says that the core was extracted.
 
 Op-amp and bias
 ---------------
@@ -90,6 +90,23 @@ Loop bench lost its operating point at the fast corner
   nodesets for the levels, buses and the summing node, and all twelve points converge without the transient
   fallback.
 
+Loop bench lost its operating point with the gate-stress switches
+  With the cascoded level shifters, Newton, gmin stepping and source stepping all failed on the loop bench at
+  every point, even from nodesets at the exact solution taken from a converged transient, because the cascode
+  midpoints of an open switch are held only by subthreshold leakage. The bench now runs one channel, the channel's
+  own cell, in two modes (sensor selected, then the reset follower) and takes each operating point from a 10 us
+  transient from zero with the supplies ramped over 5 us. Two traps came with it. After a transient operating
+  point ngspice keeps each diode's last transient conductance (its capacitance over the step) as its AC
+  conductance, so the pad diodes' junction capacitance is zeroed for the loop gain, as in the level buffer's
+  loop bench. A first step of 100 ns gave NaN at two of twelve points and hung at two more, so the bench starts
+  at 20 ns and halves the step if the point fails; all twelve points converged at 20 ns (tt, slow and fast).
+
+Benches named nets inside the drawn core
+  The channel and power-on benches read the gates of the core's switches. In the extraction these nets are named
+  xrst_ngate, xsel1_pgate and so on, not xrst.ngate, and a nodeset or a vector on a missing net stopped the run.
+  The benches read the extracted names, and the channel bench has a parameter (core_drawn) for runs on the
+  core's schematic.
+
 Channel
 -------
 
@@ -107,7 +124,7 @@ Channel run stopped on the pad diode at power-up
   junction leakage and cleared it. A supply ramp written with two points at the same time had the same effect
   and was corrected as well.
 
-Clock edges cost two thirds of the channel run
+Clock edges cost two thirds of the channel run (first cut)
   The 10 MHz clock first went through a kit input cell. Each clock edge then took 20 to 25 time points, and a
   fast-mode run took 26 CPU minutes at tt. Without the input cell (the clock keeps its 50 ohm source and 5 fF
   pin) and with ngspice's trtol back at 7, the run takes about 8 minutes. A clock made inside the digital
@@ -126,3 +143,12 @@ Supply order in the channel bench reversed by a parameter expression
   ``lead < 0 ? -lead : 0`` to -lead's negative. VDD jumped to 2.7 V at the first time point, the pad diode
   stopped one run and two others reported pairs conducting together for 0.5 ns. The ramp starts are now written
   with max(), which ngspice evaluates as expected.
+
+Clock corners cost half the time points
+  With a pulse clock ngspice cut its step to a tenth at every corner of every clock edge, about 35 time points a
+  clock, and a fast-mode run held 88,600 points. The clock is now a sine, which has no corners, and a 100 ns
+  periodic source (Vtick) puts a time point just after each rising crossing, so that every edge reaches the
+  sequencer on time. With the switch cells of that time the run fell to 40,191 points and 548 CPU seconds, and
+  its figures moved by less than the tolerances that the run must hold (see the README). In a channel run at tt
+  a quiet clock period now costs 5 time points and a period with switching 20 to 150. Without Vtick a run held
+  12 % fewer points, so the switching itself, not the clock, now sets the cost.

@@ -13,15 +13,15 @@ XM7 gn mirror vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 
 * CLASS AB CONTROL
 * XM10 and XM11 share the 2.5 uA of XM8 and XM9. With the stacks XM12 to XM17 they
-* form two translinear loops that hold the output devices near 50 uA.
+* form two translinear loops that hold the output devices at 50 uA on V_L and 55 uA on V_H.
 XM8 gp pbias vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; feeds the floating pair
 XM9 gn vbuf vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; returns the floating pair current
 XM10 gp vnab gn vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; floating pair, also pulls gp down in a sourcing step
 XM11 gn vpab gp vdd sg13_hv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; floating pair
 XM12 vnab pbias vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2.5 uA into the NMOS stack
 XM13 vnab vnab nstack vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; XM10 at the same density
-XM14 nstack nstack vss vss sg13_hv_nmos w=12u l=0.6u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; scaled copy of XM18, trimmed for its drain voltage
-XM15 pstack pstack vdd vdd sg13_hv_pmos w=30u l=0.5u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u ; scaled copy of XM19, trimmed for its drain voltage
+XM14 nstack nstack vss vss sg13_hv_nmos w=11u l=0.6u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u ; scaled copy of XM18, trimmed by simulation for the 1.5 nF margin
+XM15 pstack pstack vdd vdd sg13_hv_pmos w=27u l=0.5u ng=1 as=9.18p ad=9.18p ps=54.68u pd=54.68u ; scaled copy of XM19, trimmed with XM14
 XM16 vpab vpab pstack vdd sg13_hv_pmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; XM11 at the same density
 XM17 vpab vbuf vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2.5 uA out of the PMOS stack
 

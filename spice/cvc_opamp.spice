@@ -28,10 +28,4 @@ XMO2 out vbp vdd vdd sg13_hv_pmos w=270u l=2u ng=27 as=52.8p ad=52.8p ps=290.6u 
 * COMPENSATION
 XRZ stage1 comp vss rppd w=1u l=10u ; 2.6 kOhm, zero in the left half plane near 20 MHz
 XCC comp out cap_cmim w=52u l=52u ; 4 pF Miller cap
-
-* WIRING
-XCW1 tail vss cparasitic c=20f
-XCW2 stage1 vss cparasitic c=20f
-XCW3 out vss cparasitic c=50f
-XCW4 inm vss cparasitic c=20f
 .ends

@@ -67,6 +67,10 @@ def main():
     # the same record with the C_ref1 and C_ref2 periods exchanged
     staircase(HERE / "swapped.txt", [sum(reference2) + parasitic, sum(reference1) + parasitic, 12e-12 + parasitic])
 
+    # exchanged again, with the sensor reading 2 fF more, as a memory of the previous period would
+    staircase(HERE / "swapped_shift.txt", [sum(reference2) + parasitic, sum(reference1) + parasitic,
+                                            12.002e-12 + parasitic])
+
     # references 10% over in area, with their own perimeter term
     reference1, reference2 = units(scale=1.1, edge=1.3)
     staircase(HERE / "scaled.txt", [sum(reference1) + parasitic, sum(reference2) + parasitic, 20e-12 + parasitic])
