@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any design work by three independent reads: ordinary operation, limits and mode
 changes, and the budgets. A second read of the plan against the specification added two cases. Every finding
-below was worked by hand first, and each now has a test or a run in the project. Results are from schematic
-netlists; the run that made each figure is named in the last column and recorded under ``doc/records`` or in
-the CI report.
+below was worked by hand first, and each now has a test or a run in the project. The run that made each figure
+is named in the last column and recorded under ``doc/records`` or in the CI report. Since the core was drawn,
+every channel, loop and open-loop run takes cvc_core from its capacitance extraction and every other cell
+from its schematic; figures older than that say so.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +53,11 @@ the CI report.
        V_H over mismatch.
      - The openloop bench prints dvos_uv; the mismatch spread comes from ``signoff sim`` with
        ``--samples``. The read_mc row covers it at channel level. CI run: 0.9 to 2.8 uV at the three
-       corners without mismatch. ``make offset``: -0.5 to 4.0 uV over four mismatch samples at each corner.
+       corners without mismatch. ``make offset``: -0.5 to 4.0 uV over four mismatch samples at each corner. ``make mismatch`` (16 fixed-seed
+       samples at tt): offset change -0.36 to 2.82 uV over 15 samples (the first sample's operating point
+       failed and read 7923 uV, a listed miss of the bench), loop margin 65.0 to 66.1 deg (sigma 0.38), level
+       buffer margin at 450 pF 65.5 to 71.6 deg (sigma 1.75). The channel reading at 30 pF over mismatch has
+       not been run (signoff draws samples only at read_mc's 10 pF); it is on the pending list.
    * - R5
      - Which reference values calibration uses. Values measured at the reference nodes include switch
        junctions that C_x lacks (0.1 to 0.3 pF); nominal values scaled by the area factor miss the
@@ -78,7 +83,9 @@ the CI report.
      - CPU time. The rows hold about 18 channel runs; at 5 minutes a run CI passed 30 minutes.
      - margin
      - 3 minutes per fast run at the slow corner, stretch runs first.
-     - CPU times are recorded in the README. Missed: a fast run takes 8 to 10 CPU minutes (tt 582 s, slow 494 s), so it is on the pending list. CI took 24.5 minutes on 8 cores.
+     - CPU times are recorded in the README. Missed: with the clock made a sine the run holds half the time
+       points, but the gate-stress switch cells tripled the devices of every switch, and a fast run takes
+       about 21 CPU minutes on a shared machine (``make sensor-route``). It stays on the pending list.
    * - N1
      - Over-range flags did not match the ranges (an open lead read near 0 pF and was flagged half the time).
      - minor
@@ -96,10 +103,11 @@ the CI report.
        mid-step waits for the sequencer's bench.
    * - N3
      - Gate stress at 3.6 V on the shifters and drivers.
-     - minor
-     - Every device whose gate swings the full VDD has L of at least 0.6 um (NMOS) or 0.5 um (PMOS).
-     - Not yet run: the largest V_GS of each device over the fast corner channel run. It is on the pending
-       list.
+     - serious (was rated minor)
+     - First fix, withdrawn: every device whose gate swings the full VDD got L of at least 0.6 um (NMOS) or
+       0.5 um (PMOS). The length is the condition of the kit's 3.3 V rating, not a licence beyond it, so this
+       cured nothing. See G1 for the fix that stands.
+     - See G1.
    * - S1
      - Pad and ESD capacitance on the sensor pin only. It adds to C_x but not to the references, so every
        chip reads high (0.5 pF of pad reads 0.5 pF high).
@@ -116,3 +124,98 @@ the CI report.
        runs, and its deviation from the line must be compared with transistor runs at 5, 10, 20 and 30 pF
        in a recorded make target.
      - Not built: the model is on the pending list with this rule.
+
+Review of the first landing
+---------------------------
+
+The first landing of the whole channel was read again against the kit's ratings, the floorplan and the
+benches. These cases came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - G1
+     - At VDD = 3.6 V every driver and latch device of the switch cells held abs(V_GS) = 3.6 V when on,
+       about twenty at any moment, above the 3.3 V that the kit's process specification gives for the
+       sg13_hv devices (sections 2.4 and 2.5).
+     - serious
+     - The level shifter's latch runs between VDD and vcasp plus a threshold behind NMOS and PMOS cascodes,
+       and the gate drivers are stacks of two, so that no device sees more than about 0.75 VDD. A divider of
+       its own (cvc_casbias) sets vcasp at VDD/4 and vcasn at 3 VDD/4. The transmission gate itself sees VDD
+       less the signal, at most 3.3 V over the signal range used.
+     - ``make stress``: every device of a channel run at the fast corner (3.6 V, 30 pF) against its rating.
+       Largest abs(V_GS) 3.235 V over 708 sg13_hv devices, 1.325 V over the 40 sg13_lv devices of the kit's
+       buffers (rating 1.65 V, sections 2.1 and 2.2). Largest abs(V_GD) 3.315 V, on the clamp switch's PMOS at an
+       edge. Largest abs(V_DS) 3.63 V, on the long power-on pull-ups. The switch bench at the fast corner gives
+       the gate 3.32 V for at most 0.8 ns at an edge, which is written in the cell.
+   * - G2
+     - The sensor pad sits in the pad ring, about a millimetre from the core, while the references sit beside
+       it. A 2 um Metal1 route of 1 mm is about 74 fF to substrate, which reads about 0.07 pF high at every
+       corner, while the channel carried equal 60 fF estimates on all three inputs.
+     - serious
+     - The sensor route runs inside a shield-driven sleeve (Metal1 and Metal3 plates on the shield bus), so
+       its capacitance joins C_p1 and does not read. cvc_channel models it so: 350 fF from sen to shield and
+       the sleeve's outer plates (270 fF) on the shield, 20 fF of local sleeve on each reference and an
+       unsleeved 15 fF stub on every input. The rule for placing the IP is in the README's notes.
+     - ``make sensor-route`` (tt, 10 pF): 0.000162 pF of error as modelled, 0.050166 pF with 50 fF more to
+       ground on sen alone, so route outside the sleeve reads one to one.
+   * - G3
+     - Slow mode at the standard lead (C_x 10 pF, C_p1 300 pF, C_p2 150 pF, tt) stopped at 2.97 us with
+       'timestep too small' in the sensor pad's diode, while fast mode ran.
+     - serious
+     - With the gate-stress cells the stop came back in every run with both supplies ramping together, as NaN
+       at the latch cascodes, whose drain junctions to wells tied to the latch nodes came forward. That is a
+       real current path at power-up; the cascodes now sit in the VDD well (doc/failures.rst).
+     - ``make slow-lead``: slow mode at the standard lead runs, and reads 10 pF within 0.000226 pF.
+   * - G4
+     - The shield pin had no pad and no ESD load, and the level buffer benches did not carry the parked
+       references.
+     - margin
+     - The shield pin carries cvc_padload in the channel and in every bench. The buffer benches load the
+       buffer with C_p1 + C_p2, the parked references through their switches and the shield pad.
+     - buffer_pm in the CI run, and the stretch row at 1.5 nF in ``make crossings``: 45.31 deg at the
+       worst crossing (ff, 3.0 V, 85 C, level 0.2).
+   * - G5
+     - The power-on clear rested on a leakage ratio. With VDDD held at 0 its node settled at 0.88 V at fs
+       (3.05 V at tt), under the 1.3 V that it needed, and the 20 us lead of ``make powerup`` cannot show a
+       decay of about 0.1 s.
+     - serious
+     - The clear no longer rests on leakage. A long PMOS (XM22, gate at vcasn) holds por up while VDDD is
+       down, and XM21 pulls it down once VDDD passes 0.4 to 0.6 V. por opens the latch and pulls the NMOS gate
+       down.
+     - ``make power-on``: an operating point with VDD up, VDDD = 0 and no leakage stand-in, at tt, slow,
+       fast, fs and sf. Every switch is open at every corner.
+   * - G6
+     - The loop bench ran on a hand copy of the channel, so a later change to the channel would not reach the
+       pm row.
+     - margin
+     - cvc_channel_open is the channel with the loop broken at the core's out and fb, and cvc_channel joins
+       them. The loop bench instantiates cvc_channel_open and runs it twice, with the sensor selected and
+       as the reset follower.
+     - pm row in CI on the extracted core at every corner.
+   * - G7
+     - At the slow corner cds_out reached 0.336 V, under the plan's CDS range of 0.35 V.
+     - minor
+     - The range is moved to 0.3 to 2.9 V. cds_out only goes below V_CL while the clamp is open, where the
+       clamp switch must stay off and the ADC input is a capacitor. Both NMOS and PMOS of the open clamp have
+       negative V_GS there, and the drain junctions stay reverse-biased down to 0 V.
+     - cds_low_v in the channel runs: 0.38 V at tt, 0.42 V at fast (CI). The crossing runs record the other
+       corners.
+   * - R2
+     - (from the first review) Whether the two reference arrays cancel in the reading.
+     - check
+     - The arrays are exchanged in a copy of the channel.
+     - ``make reference-swap`` (tt, 10 pF): the sensor's reading moves by 0.42 fF, under 2 fF.
+   * - R1
+     - (from the first review) The clamp kick residue is 4.1e-5 at fast against the plan's 2e-5.
+     - check
+     - Kept as designed; the residue does not reach the reading.
+     - ``make linearity`` (fast, 5 to 30 pF): largest deviation from the line through 5 and 30 pF is 5.4e-6 of
+       the span, a hundredth of the specification's 5e-4, and err_pf is at most 0.00135 pF. The plan's 2e-5
+       stays missed at fast, and the clamp kick row is off the pending list.

@@ -152,3 +152,9 @@ Clock corners cost half the time points
   its figures moved by less than the tolerances that the run must hold (see the README). In a channel run at tt
   a quiet clock period now costs 5 time points and a period with switching 20 to 150. Without Vtick a run held
   12 % fewer points, so the switching itself, not the clock, now sets the cost.
+
+Power-up with VDD well ahead of VDDD stops as VDDD comes up (open)
+  With the gate-stress switch cells, ``make powerup`` at VDD 20 us ahead of VDDD stops at 23 to 24 us, while
+  VDDD ramps, with 'timestep too small' in the sensor pad's diodevdd_2kv at tt, slow and fast. VDDD 20 us ahead
+  runs and reads within 0.0007 pF. The same stop was seen in slow mode at the standard lead before the latch
+  cascodes moved to the VDD well, and it has not been traced yet. It is on the pending list.

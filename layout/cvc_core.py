@@ -372,6 +372,21 @@ def jumper(cell, y, x1, x2, width=0.3):
         via(cell, 3, x, y)
 
 
+def switch_frame(cell, width, height, rail, tie, long, upper, gate, well_right):
+    """Draws a switch cell's substrate ring, vdd rail, n-well tie and wells."""
+    long_x, long_y = long
+    p_x, p_y, p_width = upper
+    tg_p_x, tg_y, tg_p_width = gate
+    ring(cell, "ptap1", 0, 0, width, height)
+    rect(cell, "Metal2", 0, rail, width, rail + 2.0)
+    tap(cell, "ntap1", long_x, tie, tg_p_x + tg_p_width - long_x, 1.0)
+    for x in range(int(long_x) + 1, int(tg_p_x + tg_p_width)):
+        via(cell, 1, x, tie + 0.5)
+    rect(cell, "NWell", long_x - 0.62, tie - 0.24, well_right, long_y + 1.12)
+    rect(cell, "NWell", p_x - 0.62, p_y - 0.62, p_x + p_width + 0.62, tie)
+    rect(cell, "NWell", tg_p_x - 0.62, tg_y - 0.62, well_right, tie)
+
+
 def switch_large():
     """Draws cvc_switch_l; returns the cell, its outline and its ports as {net: (metal, x, y)}, unlabelled."""
     cell = layout.create_cell("cvc_switch_l")
@@ -434,15 +449,8 @@ def switch_large():
                [["pgate"]], reach=shifted({"b": (None, width)}, tg_p_x)).at(cell, tg_p_x, tg_y)
 
     # WELLS, TIES, RAIL AND RING
-    ring(cell, "ptap1", 0, 0, width, height)
-    rect(cell, "Metal2", 0, rail, width, rail + 2.0)
-    tap(cell, "ntap1", long_x, tie, tg_p_x + tg_p.width - long_x, 1.0)
-    for x in range(int(long_x) + 1, int(tg_p_x + tg_p.width)):
-        via(cell, 1, x, tie + 0.5)
-    well_right = tg_p_x + tg_p.width + 0.62
-    rect(cell, "NWell", long_x - 0.62, tie - 0.24, well_right, long_y + 1.12)
-    rect(cell, "NWell", p_x - 0.62, p_y - 0.62, p_x + pmos.width + 0.62, tie)
-    rect(cell, "NWell", tg_p_x - 0.62, tg_y - 0.62, well_right, tie)
+    switch_frame(cell, width, height, rail, tie, (long_x, long_y), (p_x, p_y, pmos.width), (tg_p_x, tg_y, tg_p.width),
+                 tg_p_x + tg_p.width + 0.62)
 
     # LEVEL SHIFTER AND DRIVERS
     riser(cell, 3.3, nmos.gate_tracks["vddd"], enable.tracks["vddd"],
@@ -557,15 +565,8 @@ def switch_small():
                [["pgate"]], reach=shifted({"a": (None, width), "b": (None, width)}, tg_p_x)).at(cell, tg_p_x, tg_y)
 
     # WELLS, TIES, RAIL AND RING
-    ring(cell, "ptap1", 0, 0, width, height)
-    rect(cell, "Metal2", 0, rail, width, rail + 2.0)
-    tap(cell, "ntap1", long_x, tie, tg_p_x + tg_p.width - long_x, 1.0)
-    for x in range(int(long_x) + 1, int(tg_p_x + tg_p.width)):
-        via(cell, 1, x, tie + 0.5)
-    well_right = long_x + keepers.width + 0.62
-    rect(cell, "NWell", long_x - 0.62, tie - 0.24, well_right, long_y + 1.12)
-    rect(cell, "NWell", p_x - 0.62, p_y - 0.62, p_x + pmos.width + 0.62, tie)
-    rect(cell, "NWell", tg_p_x - 0.62, tg_y - 0.62, well_right, tie)
+    switch_frame(cell, width, height, rail, tie, (long_x, long_y), (p_x, p_y, pmos.width), (tg_p_x, tg_y, tg_p.width),
+                 long_x + keepers.width + 0.62)
 
     # LEVEL SHIFTER AND DRIVERS
     riser(cell, 29.8, nmos.gate_tracks["vddd"], enable.tracks["vddd"],

@@ -70,27 +70,34 @@ from clock 33 to 48 (slow 134 to 193).
 
 ## Results
 
-The figures below come from `signoff run signoff/cvc.toml`, the run that `make check` and CI make, on the
-schematic netlists (the core is not drawn yet). "Worst" is the worst value over the row's corners and points,
-and "where" names that run. Rows that are not met, or not built yet, are listed in `signoff/pending`.
+The extracted column comes from `signoff run signoff/cvc.toml`, the run that `make check` and CI make, with
+cvc_core (op-amp, rst and the three transfer switches) taken from its capacitance extraction and every other
+cell from its schematic. The schematic column is `make schematic-core`, the same benches with the core's
+schematic (doc/records/schematic_core.txt). "Worst" is the worst value over the row's corners and points.
+Rows that are not met, or not built yet, are listed in `signoff/pending`.
 
-| Row | Limit | Worst | Where | Status |
+| Row | Limit | Schematic core | Extracted core | Worst point (extracted) |
 |---|---|---|---|---|
-| read_tt: calibrated error, 10 and 30 pF, C_p1 300 pF, C_p2 150 pF, fast mode, tt | <= 0.1 pF | 0.00061 pF | tt, 30 pF | met, schematic |
-| read_err: the same at every corner (core to be extracted) | <= 0.1 pF | 0.0016 pF | fast, 30 pF | met on the schematic; extraction pending |
-| read_mc: 10 pF over 4 mismatch samples | <= 0.1 pF | 0.0028 pF | tt, sample 4 | met, schematic |
-| idd: supply current, fast mode, C_p2 150 pF, 3.3 V, 27 C | <= 0.65 mA | 0.461 mA | tt, 10 pF | met, schematic |
-| pm: charge amplifier phase margin (rst open and rst-closed follower) | >= 55 deg | 62.1 deg | fast, C_p1 0, C_x 30 pF | met, schematic |
-| gain: op-amp open-loop gain at 0.5, 1.35 and 2.2 V | >= 80 dB | 114.0 dB | fast, 0.5 V | met, schematic |
-| buffer_pm: level buffer, 0 and 450 pF, at 0.2 and 0.45 of VDD | >= 45 deg | 63.4 deg | fast, 450 pF, 0.2 | met, schematic |
-| stretch_read: slow mode, C_p1 1 nF, C_p2 500 pF | <= 0.2 pF | 0.00084 pF | tt, 10 pF | met, schematic (stretch) |
-| stretch_buffer_pm: level buffer at 1.5 nF | >= 45 deg | 45.09 deg | fast, 0.2 | met, schematic (stretch) |
-| lambda, noise, agree, stretch_lambda | | | | model not built |
-| seq_check, seq_reset, seq_setup, seq_hold, seq_route | | | | sequencer bench and flow not built |
+@ROWS@
 
-Other figures of the same run, from the channel bench at every corner (10 and 30 pF): the vcl spread over the
-clamp openings of a period is at most 40 uV (fast), no switch pair could conduct together at any time
-(overlap_ns = 0), the op-amp output peaks at 2.29 V and cds_out spans 0.34 to 2.81 V.
+`signoff run signoff/cvc_core.toml` checks the drawn core alone: no DRC error in the kit's KLayout deck, an LVS
+match of 128 devices and 20 ports, and the open-loop gain through the drawn core with rst and the selects open
+(core_gain, at least 80 dB: 113.99 dB at fast, 0.5 V). The core measures 29,736 um2.
+
+![cvc_core layout](doc/cvc_core_layout.png)
+
+Other figures of the CI run, from the channel bench at every corner (10 and 30 pF): @OTHER@
+
+## Placing the IP
+
+- The sensor pin must use a pad built as cvc_padload (the kit's bond pad with diodevdd_2kv and diodevss_2kv), as
+  each reference does inside the channel.
+- The route from the sensor pad to the core must run inside a sleeve driven by the shield pin, with plates above
+  and below it. Its capacitance then joins C_p1 and does not read. Every femtofarad from the route to anything
+  other than the shield reads as sensor capacitance (`make sensor-route`: 50 fF to ground reads 0.050 pF high).
+  The channel models a 1 mm sleeved route (350 fF to the shield) and a 15 fF open stub on each input.
+- The shield pin has its own pad and ESD load; the level buffer is designed for C_p1 + C_p2 up to 500 pF with the
+  parked references and that pad (1.5 nF as a stretch).
 
 ## Using it
 
@@ -98,21 +105,42 @@ clamp openings of a period is at most 40 uV (fast), no switch pair could conduct
     make check    # the measurement tests and the whole sign-off, as CI runs them
 
 `make sim` prints cx_cal_pf, the calibrated reading, and err_pf. `make records` reruns the recorded design
-checks under `doc/records` (clamp kick, C_p1 sweep, power-up in both supply orders, over-range, op-amp offset over mismatch, switches and
-buffer step).
+checks under `doc/records`: clamp kick, C_p1 sweep, power-up in both supply orders, power-on with VDDD held at
+zero, over-range, op-amp offset over mismatch, switches, buffer step, the crossing corners, mismatch, gate stress,
+the reference swap, linearity, the sensor route, tolerance, slow mode at the standard lead and the schematic
+column of the results. They take several CPU hours.
 
 The project needs the sign-off command `signoff`, which runs the benches at every corner and holds each figure
 to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While parts of the
 specification are still open (they are listed in `signoff/pending`, which `make check` prints at its end), the verdict is SIGNOFF
 OPEN. It also needs ngspice 45 with the kit's OSDI models, Icarus Verilog 13 with libvvp (for ngspice's
-d_cosim), the IHP SG13G2 kit under PDK_ROOT, and Python 3 with NumPy (`.ci/run` installs NumPy into a private
+d_cosim), KLayout with its Python module (the core's layout), the IHP SG13G2 kit under PDK_ROOT, and Python 3 with NumPy (`.ci/run` installs NumPy into a private
 environment).
 
 ## CPU time
 
-One fast-mode channel run (10 pF, C_p1 300 pF) took 582 s of CPU at tt and 494 s at the slow corner, timed
-with `/usr/bin/time` on the CI run's own decks while other runs shared the machine. A slow-mode run (the
-stretch row) takes about 25 minutes. CI (`.ci/run` on a clean clone with an empty HOME, `signoff run` with
-`-j 8` on 8 cores) took 24.5 minutes of wall time and 136 CPU minutes. The plan's budget of 3 minutes a fast run is missed by about a factor of three: every edge of the
-10 MHz clock is a source breakpoint, after which ngspice restarts with a short step, and this costs about two
-thirds of the run's time points (see doc/failures.rst).
+The channel run's cost is set by its time points and by the PSP evaluations at each of them (about 9 us a
+device and Newton iteration here, for some 460 transistors). Every figure below is user CPU from `/usr/bin/time`;
+the time points are ngspice's own count (`rusage`) or, for the make targets, the rows that the bench writes at
+every accepted time point.
+
+| Fast-mode channel run at tt, 10 pF, C_p1 300 pF | Time points | CPU |
+|---|---|---|
+| Before: pulse clock, first switch cells (measured at the review) | 88,600 | 8 to 10 min |
+| Before, rerun here on the same deck (run A0, other runs sharing the machine) | 102,217 | 1,089 s |
+| Sine clock, first switch cells (run J, the same deck otherwise) | 40,191 | 548 s |
+| Sine clock, gate-stress switch cells, drawn core (`make sensor-route`, shared machine) | 34,073 | about 1,270 s |
+| Slow mode, the same (`make slow-lead`, shared machine) | 61,852 | 2,018 s |
+
+Runs A0 and J were made by hand on copies of the CI deck of the time, before the gate-stress cells, and are not
+make targets. Between them the figures moved by 0.000028 pF in err_pf (0.000156 to 0.000184), 0.0004 % in
+idd_ma, 0.33 uV in vcl_spread_uv and 0.6 mV in out_peak_v, inside 0.002 pF, 1 %, 5 uV and 1 mV. The same deck
+as J at reltol 1e-5 read err_pf 0.000319 pF (74,217 time points), and `make tolerance` on today's design reads
+0.000125 pF at 1e-5 against 0.000162 pF at 1e-4, so the tolerance moves the reading by far less than 0.002 pF.
+
+The sine clock halved the time points, but the gate-stress limit brought switch cells of 27 transistors each,
+and a fast run at tt still costs about 21 CPU minutes on a shared machine, against the 3 that the plan asks for
+(12 in slow mode). In a run at tt a clock period without switching costs 5 time points and one with switching
+20 to 150, so the switching, not the clock, now sets the cost. This is on the pending list with its figures.
+
+@CI@
