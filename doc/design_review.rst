@@ -205,8 +205,8 @@ benches. These cases came out of it.
      - The range is moved to 0.3 to 2.9 V. cds_out only goes below V_CL while the clamp is open, where the
        clamp switch must stay off and the ADC input is a capacitor. Both NMOS and PMOS of the open clamp have
        negative V_GS there, and the drain junctions stay reverse-biased down to 0 V.
-     - cds_low_v in the channel runs: 0.38 V at tt, 0.42 V at fast (CI). The crossing runs record the other
-       corners.
+     - cds_low_v in the channel runs: 0.38 V at tt and 0.42 V at fast (``make sensor-route``,
+       ``make linearity``). The channel runs at the crossing corners have not been made yet.
    * - R2
      - (from the first review) Whether the two reference arrays cancel in the reading.
      - check

@@ -78,7 +78,17 @@ Rows that are not met, or not built yet, are listed in `signoff/pending`.
 
 | Row | Limit | Schematic core | Extracted core | Worst point (extracted) |
 |---|---|---|---|---|
-@ROWS@
+| read_tt: calibrated error, 10 and 30 pF, C_p1 300 pF, C_p2 150 pF, fast mode, tt | <= 0.1 pF | 0.00045 pF | 0.00046 pF | tt, 30 pF |
+| read_err: the same at every corner | <= 0.1 pF | 0.0010 pF | 0.0014 pF | fast, 30 pF |
+| read_mc: 10 pF over 4 mismatch samples | <= 0.1 pF | not run | 0.0015 pF | tt, sample 1 |
+| idd: supply current, fast mode, 3.3 V, 27 C | <= 0.65 mA | 0.476 mA | 0.476 mA | tt, 10 pF |
+| pm: charge amplifier phase margin (selected and reset follower) | >= 55 deg | 65.6 deg | 64.6 deg | fast, C_p1 0, C_x 5 pF |
+| gain: op-amp open-loop gain at 0.5, 1.35 and 2.2 V, through cvc_core | >= 80 dB | 114.0 dB | 114.0 dB | fast, 0.5 V |
+| buffer_pm: level buffer, 0 and 450 pF (no core in this bench) | >= 45 deg | | 63.5 deg | fast, 450 pF, 0.2 |
+| stretch_read: slow mode, C_p1 1 nF, C_p2 500 pF | <= 0.2 pF | not run | 0.00077 pF | tt, 10 pF |
+| stretch_buffer_pm: level buffer at 1.5 nF (no core in this bench) | >= 45 deg | | 45.95 deg | fast, 0.2 |
+| lambda, noise, agree, stretch_lambda | | | | model not built |
+| seq_check, seq_reset, seq_setup, seq_hold, seq_route | | | | sequencer bench and flow not built |
 
 `signoff run signoff/cvc_core.toml` checks the drawn core alone: no DRC error in the kit's KLayout deck, an LVS
 match of 128 devices and 20 ports, and the open-loop gain through the drawn core with rst and the selects open
@@ -86,7 +96,9 @@ match of 128 devices and 20 ports, and the open-loop gain through the drawn core
 
 ![cvc_core layout](doc/cvc_core_layout.png)
 
-Other figures of the CI run, from the channel bench at every corner (10 and 30 pF): @OTHER@
+The CI run was `.ci/run` on a clean clone of commit d190e2f with an empty HOME; its verdict is SIGNOFF OPEN for
+cvc (every failing row is on the pending list) and SIGNOFF PASS for cvc_core, whose planted layout fault is
+caught by LVS. In its channel runs no switch pair could conduct together (overlap_ns = 0).
 
 ## Placing the IP
 
@@ -143,4 +155,7 @@ and a fast run at tt still costs about 21 CPU minutes on a shared machine, again
 (12 in slow mode). In a run at tt a clock period without switching costs 5 time points and one with switching
 20 to 150, so the switching, not the clock, now sets the cost. This is on the pending list with its figures.
 
-@CI@
+CI (`.ci/run` on a clean clone with an empty HOME, `make check` with 8 jobs) took 369 CPU minutes (22,141 s
+user) and 58 minutes of wall time on 8 cores, while record runs shared the machine for its first 20 minutes.
+That is far over the 90 CPU minutes allowed, and on 2 cores it would miss the 120 minute limit. It is on the
+pending list.
