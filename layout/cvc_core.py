@@ -387,6 +387,15 @@ def switch_frame(cell, width, height, rail, tie, long, upper, gate, well_right):
     rect(cell, "NWell", tg_p_x - 0.62, tg_y - 0.62, well_right, tie)
 
 
+def por_capacitor(cell, por_x, stack_y, cap_x, cap_y, rail):
+    """Places the power-on clear's 5 um MIM with its stack down to por and its strap to the vdd rail."""
+    place(cell, pcell("cmim", w=um(5), l=um(5)), cap_x, cap_y)
+    place(cell, pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
+                      vt1_columns=1, vt1_rows=1), por_x, stack_y)
+    rect(cell, "TopMetal1", por_x, stack_y - 1.0, cap_x + 0.5, stack_y + 1.0)
+    place(cell, pcell("via_stack", b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2), cap_x + 2.5, rail + 1.0)
+
+
 def switch_large():
     """Draws cvc_switch_l; returns the cell, its outline and its ports as {net: (metal, x, y)}, unlabelled."""
     cell = layout.create_cell("cvc_switch_l")
@@ -475,12 +484,7 @@ def switch_large():
     por_x, stack_y = 28.8, 22.5
     riser(cell, por_x, nmos.tracks["por"], keepers.tracks["por"],
           [nmos.tracks["por"], nmos.gate_tracks["por"], pmos.tracks["por"], keepers.tracks["por"]])
-    cap_x, cap_y = 31.5, 20.0
-    place(cell, pcell("cmim", w=um(5), l=um(5)), cap_x, cap_y)
-    place(cell, pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
-                      vt1_columns=1, vt1_rows=1), por_x, stack_y)
-    rect(cell, "TopMetal1", por_x, stack_y - 1.0, cap_x + 0.5, stack_y + 1.0)
-    place(cell, pcell("via_stack", b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2), cap_x + 2.5, rail + 1.0)
+    por_capacitor(cell, por_x, stack_y, 31.5, 20.0, rail)
 
     # GATES OF THE TRANSMISSION GATE
     riser(cell, 48.5, tg_n.gate_tracks["ngate"], pmos.tracks["ngate"],
@@ -590,12 +594,7 @@ def switch_small():
     riser(cell, 38.8, nmos.tracks["por"], nmos.gate_tracks["por"], [nmos.tracks["por"], nmos.gate_tracks["por"]])
     riser(cell, por_x, nmos.gate_tracks["por"], keepers.tracks["por"],
           [nmos.gate_tracks["por"], pmos.tracks["por"], keepers.tracks["por"]])
-    cap_x, cap_y = 46.0, 21.0
-    place(cell, pcell("cmim", w=um(5), l=um(5)), cap_x, cap_y)
-    place(cell, pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
-                      vt1_columns=1, vt1_rows=1), por_x, stack_y)
-    rect(cell, "TopMetal1", por_x, stack_y - 1.0, cap_x + 0.5, stack_y + 1.0)
-    place(cell, pcell("via_stack", b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2), cap_x + 2.5, rail + 1.0)
+    por_capacitor(cell, por_x, stack_y, 46.0, 21.0, rail)
 
     # GATES OF THE TRANSMISSION GATE
     riser(cell, 51.0, nmos.tracks["ngate"], pmos.tracks["ngate"],
