@@ -16,7 +16,7 @@ llashieldcvc channel with its sequencer
 .include ../spice/cvc_levelgen.spice
 .include ../spice/cvc_switch_l.spice
 .include ../spice/cvc_switch_s.spice
-.include ../spice/cvc_casbias.spice
+.include ../spice/cvc_gatesupply.spice
 .include ../spice/cvc_refs.spice
 .include ../spice/cvc_padload.spice
 .include ../spice/cvc_cds.spice
@@ -120,6 +120,8 @@ Rstress stress_flag 0 {1 + stress}
 .save v(xdut.xopen.xcore.xrst.ngate) v(xdut.xopen.xcore.xrst.pgate) v(xdut.xopen.xcore.xsel1.ngate) v(xdut.xopen.xcore.xsel1.pgate) v(xdut.xopen.xcore.xsel2.ngate) v(xdut.xopen.xcore.xsel2.pgate) v(xdut.xopen.xcore.xsel3.ngate) v(xdut.xopen.xcore.xsel3.pgate)
 .endif
 Rcore core_flag 0 {1 + core_drawn}
+* KLU factors the matrix in about half the time of the default solver here. This deck runs no .noise.
+.options klu
 .tran 5n {stop_time} 0 40n
 .control
 run

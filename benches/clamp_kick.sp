@@ -16,7 +16,7 @@ llashieldcvc clamp kick at release
 .include ../spice/cvc_levelgen.spice
 .include ../spice/cvc_switch_l.spice
 .include ../spice/cvc_switch_s.spice
-.include ../spice/cvc_casbias.spice
+.include ../spice/cvc_gatesupply.spice
 .include ../spice/cvc_refs.spice
 .include ../spice/cvc_padload.spice
 .include ../spice/cvc_cds.spice
@@ -25,7 +25,10 @@ llashieldcvc clamp kick at release
 
 * PARAMETERS
 .param vdd=3.3 vddd=1.2 cx=30p cp1=300p cp2=150p
-.param kick=1 close_at=4u hold=1.6u
+* The clamp closes late because ngspice falls back on its transient op at some corners (fast among them).
+* That start leaves the level taps a few mV off, and they settle through their 20 pF filters for up to 25 us
+* (ff_wcs_high), which an earlier step reads as residue.
+.param kick=1 close_at=30u hold=1.6u kicked={0.45*vdd + kick}
 
 * SUPPLIES
 Vvdd vdd 0 {vdd}
@@ -59,7 +62,12 @@ Xclamp clamp clamp_in vddd 0 sg13g2_buf_1
 * DUT
 * The references stay parked and unselected.
 Xdut vdd vddd 0 ibias sen shield cds_out low high rst low low sel3 high high park3 clamp out out sum cvc_channel_open
-.ic v(cds_out)={0.45*vdd + kick}
+
+* KICK
+* cds_out is held at V_H plus the kick through 1 kohm until 1 us before the clamp closes, then floats as after
+* a step. A source is used in place of .ic, because ngspice drops .ic when it falls back on its transient op.
+* Held, cds_out no longer floats in the operating point, which then converges at slow and ss_hot.
+Bkick cds_out 0 I = time < {close_at - 1u} ? (V(cds_out) - kicked)*1m : 0
 
 * SENSOR, LEAD AND ADC
 Xsensor_pad sen vdd 0 cvc_padload

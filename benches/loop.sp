@@ -18,7 +18,7 @@ llashieldcvc charge amplifier loop gain, broken between the core's out and fb
 .include ../spice/cvc_levelgen.spice
 .include ../spice/cvc_switch_l.spice
 .include ../spice/cvc_switch_s.spice
-.include ../spice/cvc_casbias.spice
+.include ../spice/cvc_gatesupply.spice
 .include ../spice/cvc_refs.spice
 .include ../spice/cvc_padload.spice
 .include ../spice/cvc_cds.spice

@@ -16,7 +16,7 @@ llashieldcvc switch states with VDD up and VDDD held at zero
 .include ../spice/cvc_levelgen.spice
 .include ../spice/cvc_switch_l.spice
 .include ../spice/cvc_switch_s.spice
-.include ../spice/cvc_casbias.spice
+.include ../spice/cvc_gatesupply.spice
 .include ../spice/cvc_refs.spice
 .include ../spice/cvc_padload.spice
 .include ../spice/cvc_cds.spice
@@ -29,7 +29,7 @@ llashieldcvc switch states with VDD up and VDDD held at zero
 * the nodes that float while the switches are open.
 .option rshunt=1e30
 
-.param vdd=3.3 vddd=1.2 cx=10p cp1=300p cp2=150p
+.param vdd=3.3 vddd=1.2 cx=10p cp1=300p cp2=150p core_drawn=1
 
 * SUPPLIES
 * VDDD stays at zero, so the sequencer's output cells give zero on every control.
@@ -57,9 +57,14 @@ Cadc cds_out 0 2p
 + v(xdut.out)={0.2*vdd} v(xdut.sum)={0.2*vdd}
 
 * ANALYSIS
-* A switch counts as open while its NMOS gate is below 0.3 V and its PMOS gate within 0.3 V of VDD. The
-* figures are the highest NMOS gate and the lowest PMOS gate over the twelve switches. The core runs from
-* its extraction, where the gates of its switches are named xrst_ngate and so on.
+* A switch counts as open while its NMOS gate is below 0.3 V and its PMOS gate within 0.3 V of vdrv, the
+* drivers' rail. The figures are the highest NMOS gate and the lowest PMOS gate, below vdrv, over the twelve
+* switches. The sign-off runs the core from its extraction, where the gates of its switches are named
+* xrst_ngate and so on; core_drawn = 0 reads the schematic's names (xrst.ngate) instead. Rcore carries the
+* choice into the control section. Gmin and source stepping fail here at every corner, and ngspice reaches
+* the point by its transient op, a ramp of every source from zero. That is VDD coming up with VDDD held at
+* zero, the case checked.
+Rcore core_flag 0 {1 + core_drawn}
 .control
 op
 let ngate = vector(12)
@@ -78,20 +83,33 @@ let ngate[5] = v(xdut.xopen.xpark2.ngate)
 let pgate[5] = v(xdut.xopen.xpark2.pgate)
 let ngate[6] = v(xdut.xopen.xpark3.ngate)
 let pgate[6] = v(xdut.xopen.xpark3.pgate)
-let ngate[7] = v(xdut.xopen.xcore.xrst_ngate)
-let pgate[7] = v(xdut.xopen.xcore.xrst_pgate)
-let ngate[8] = v(xdut.xopen.xcore.xsel1_ngate)
-let pgate[8] = v(xdut.xopen.xcore.xsel1_pgate)
-let ngate[9] = v(xdut.xopen.xcore.xsel2_ngate)
-let pgate[9] = v(xdut.xopen.xcore.xsel2_pgate)
-let ngate[10] = v(xdut.xopen.xcore.xsel3_ngate)
-let pgate[10] = v(xdut.xopen.xcore.xsel3_pgate)
+if @rcore[resistance] > 1.5
+  let ngate[7] = v(xdut.xopen.xcore.xrst_ngate)
+  let pgate[7] = v(xdut.xopen.xcore.xrst_pgate)
+  let ngate[8] = v(xdut.xopen.xcore.xsel1_ngate)
+  let pgate[8] = v(xdut.xopen.xcore.xsel1_pgate)
+  let ngate[9] = v(xdut.xopen.xcore.xsel2_ngate)
+  let pgate[9] = v(xdut.xopen.xcore.xsel2_pgate)
+  let ngate[10] = v(xdut.xopen.xcore.xsel3_ngate)
+  let pgate[10] = v(xdut.xopen.xcore.xsel3_pgate)
+else
+  let ngate[7] = v(xdut.xopen.xcore.xrst.ngate)
+  let pgate[7] = v(xdut.xopen.xcore.xrst.pgate)
+  let ngate[8] = v(xdut.xopen.xcore.xsel1.ngate)
+  let pgate[8] = v(xdut.xopen.xcore.xsel1.pgate)
+  let ngate[9] = v(xdut.xopen.xcore.xsel2.ngate)
+  let pgate[9] = v(xdut.xopen.xcore.xsel2.pgate)
+  let ngate[10] = v(xdut.xopen.xcore.xsel3.ngate)
+  let pgate[10] = v(xdut.xopen.xcore.xsel3.pgate)
+end
 let ngate[11] = v(xdut.xopen.xcds.xclamp.ngate)
 let pgate[11] = v(xdut.xopen.xcds.xclamp.pgate)
+let vdrv_v = v(xdut.xopen.vdrv)
+let por_v = v(xdut.xopen.por)
 let ngate_max_v = vecmax(ngate)
-let pgate_margin_v = v(vdd) - vecmin(pgate)
-let closed = 12*mean((ngate gt 0.3) or (pgate lt v(vdd) - 0.3))
+let pgate_margin_v = vdrv_v - vecmin(pgate)
+let closed = 12*mean((ngate gt 0.3) or (pgate lt vdrv_v - 0.3))
 let vdd_current_ua = -1e6*i(vvdd)
-print ngate_max_v pgate_margin_v closed vdd_current_ua
+print vdrv_v por_v ngate_max_v pgate_margin_v closed vdd_current_ua
 .endc
 .end

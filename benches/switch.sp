@@ -5,7 +5,7 @@ Transmission-gate switches, on resistance, timing, gate stress, idle current and
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
-.include ../spice/cvc_casbias.spice
+.include ../spice/cvc_gatesupply.spice
 .include ../spice/cvc_switch_l.spice
 .include ../spice/cvc_switch_s.spice
 
@@ -21,11 +21,13 @@ Vsupply_s vdd vdd_s 0
 Vlogic_s vddd vddd_s 0
 Vground ground 0 0
 
-* CASCODE BIAS
-* Every switch on VDD shares one bias, as in the channel, so the gate kicks of
-* all of them add up here.
+* GATE SUPPLY
+* Every switch on VDD shares one gate supply, as in the channel, so the drive
+* kicks of all of them add up on vdrv.
 Vbias vdd vdd_bias 0
-Xcasbias vcasp vcasn vdd_bias 0 cvc_casbias
+Xgates vdrv por vddd vdd_bias 0 cvc_gatesupply
+Vdrive_l vdrv vdrv_l 0
+Vdrive_s vdrv vdrv_s 0
 
 * ENABLE
 * Closed from 0.1 to 1.1 us with a at 0.6 V, then from 3 to 4 us with a at 1.5 V.
@@ -35,8 +37,8 @@ Xbuffer_l en_l enable vddd 0 sg13g2_buf_1
 Xbuffer_s en_s enable vddd 0 sg13g2_buf_1
 
 * DUT
-Xl a_l b_l en_l vdd_l vddd_l 0 vcasp vcasn cvc_switch_l
-Xs a_s b_s en_s vdd_s vddd_s 0 vcasp vcasn cvc_switch_s
+Xl a_l b_l en_l vdd_l vddd_l 0 vdrv_l por cvc_switch_l
+Xs a_s b_s en_s vdd_s vddd_s 0 vdrv_s por cvc_switch_s
 
 * LOAD
 * The level buffer output is modelled as 100 ohm, and b carries the charge
@@ -60,8 +62,8 @@ Vnear near 0 PWL(0 0.3 2u 0.3 2.1u {vdd-0.3})
 Vfar far 0 PWL(0 {vdd-0.3} 2u {vdd-0.3} 2.1u 0.3)
 Xbuffer_le en_le enable vddd 0 sg13g2_buf_1
 Xbuffer_se en_se enable vddd 0 sg13g2_buf_1
-Xle a_le b_le en_le vdd vddd 0 vcasp vcasn cvc_switch_l
-Xse a_se b_se en_se vdd vddd 0 vcasp vcasn cvc_switch_s
+Xle a_le b_le en_le vdd vddd 0 vdrv por cvc_switch_l
+Xse a_se b_se en_se vdd vddd 0 vdrv por cvc_switch_s
 Rnear_l near a_le 100
 Rnear_s near a_se 100
 Rfar_l far b_le 10k
@@ -70,12 +72,14 @@ Cfar_l b_le 0 50p
 Cfar_s b_se 0 8p
 
 * VDDD DOWN
-* VDD is up and VDDD is held at 0, with 1 V between the terminals.
+* VDD is up and VDDD is held at 0, with 1 V between the terminals. These two
+* have a gate supply of their own, whose por stays up because VDDD is down.
 Vlogic_0 vddd_0 0 0
+Xgates_0 vdrv_0 por_0 vddd_0 vdd 0 cvc_gatesupply
 Xbuffer_l0 en_l0 ground vddd_0 0 sg13g2_buf_1
 Xbuffer_s0 en_s0 ground vddd_0 0 sg13g2_buf_1
-Xl0 a_l0 b_l0 en_l0 vdd vddd_0 0 vcasp vcasn cvc_switch_l
-Xs0 a_s0 b_s0 en_s0 vdd vddd_0 0 vcasp vcasn cvc_switch_s
+Xl0 a_l0 b_l0 en_l0 vdd vddd_0 0 vdrv_0 por_0 cvc_switch_l
+Xs0 a_s0 b_s0 en_s0 vdd vddd_0 0 vdrv_0 por_0 cvc_switch_s
 Vhigh_l0 a_l0 0 {0.2*vdd + 1}
 Vhigh_s0 a_s0 0 {0.2*vdd + 1}
 Vlow_l0 b_l0 0 {0.2*vdd}
@@ -85,8 +89,8 @@ Vlow_s0 b_s0 0 {0.2*vdd}
 * Both ends are held by sources 10 mV apart and swept together.
 Xbuffer_rl en_rl vddd vddd 0 sg13g2_buf_1
 Xbuffer_rs en_rs vddd vddd 0 sg13g2_buf_1
-Xrl a_rl b_rl en_rl vdd vddd 0 vcasp vcasn cvc_switch_l
-Xrs a_rs b_rs en_rs vdd vddd 0 vcasp vcasn cvc_switch_s
+Xrl a_rl b_rl en_rl vdd vddd 0 vdrv por cvc_switch_l
+Xrs a_rs b_rs en_rs vdd vddd 0 vdrv por cvc_switch_s
 Vcommon common 0 1.5
 Vron_l common a_rl 0
 Vron_s common a_rs 0
@@ -100,13 +104,13 @@ Vdrop_s common b_rs 10m
 * taken as the mean of what enters a and what leaves b, because the gate swing
 * couples the same charge out of both ends. en is held low until both supplies
 * are up, then raised to show that each switch still closes. Each order has its
-* own cascode bias, which comes up with its VDD.
+* own gate supply, which comes up with its VDD and VDDD.
 Vsupply_1 vdd_1 0 PWL(0 0 1u 0 {1u+ramp} {vdd})
 Vlogic_1 vddd_1 0 PWL(0 0 {1u+lead} 0 {1u+lead+ramp} {vddd})
 Vsupply_2 vdd_2 0 PWL(0 0 {1u+lead} 0 {1u+lead+ramp} {vdd})
 Vlogic_2 vddd_2 0 PWL(0 0 1u 0 {1u+ramp} {vddd})
-Xcasbias_1 vcasp_1 vcasn_1 vdd_1 0 cvc_casbias
-Xcasbias_2 vcasp_2 vcasn_2 vdd_2 0 cvc_casbias
+Xgates_1 vdrv_1 por_1 vddd_1 vdd_1 0 cvc_gatesupply
+Xgates_2 vdrv_2 por_2 vddd_2 vdd_2 0 cvc_gatesupply
 Vlate late_src 0 PWL(0 0 45u 0 45.001u {vddd})
 Rlate late_src late 100
 Xbuffer_l1 en_l1 late vddd_1 0 sg13g2_buf_1
@@ -121,10 +125,12 @@ Vidle_1 vdd_1 vdd_dut_1 0
 Vidle_2 vdd_2 vdd_dut_2 0
 Vidle_logic_1 vddd_1 vddd_dut_1 0
 Vidle_logic_2 vddd_2 vddd_dut_2 0
-Xl1 a_l1 b_l1 en_l1 vdd_dut_1 vddd_dut_1 0 vcasp_1 vcasn_1 cvc_switch_l
-Xs1 a_s1 b_s1 en_s1 vdd_dut_1 vddd_dut_1 0 vcasp_1 vcasn_1 cvc_switch_s
-Xl2 a_l2 b_l2 en_l2 vdd_dut_2 vddd_dut_2 0 vcasp_2 vcasn_2 cvc_switch_l
-Xs2 a_s2 b_s2 en_s2 vdd_dut_2 vddd_dut_2 0 vcasp_2 vcasn_2 cvc_switch_s
+Vidle_drive_1 vdrv_1 vdrv_dut_1 0
+Vidle_drive_2 vdrv_2 vdrv_dut_2 0
+Xl1 a_l1 b_l1 en_l1 vdd_dut_1 vddd_dut_1 0 vdrv_dut_1 por_1 cvc_switch_l
+Xs1 a_s1 b_s1 en_s1 vdd_dut_1 vddd_dut_1 0 vdrv_dut_1 por_1 cvc_switch_s
+Xl2 a_l2 b_l2 en_l2 vdd_dut_2 vddd_dut_2 0 vdrv_dut_2 por_2 cvc_switch_l
+Xs2 a_s2 b_s2 en_s2 vdd_dut_2 vddd_dut_2 0 vdrv_dut_2 por_2 cvc_switch_s
 Vfeed_l1 high_1 a_l1 0
 Vfeed_s1 high_1 a_s1 0
 Vfeed_l2 high_2 a_l2 0
@@ -137,13 +143,15 @@ Vpass_s2 b_s2 low_2 0
 * STARTING POINT
 * Every cell that starts with VDD and VDDD up is given its latch state,
 * because the operating point of all of them together failed without it. The
-* cells with VDDD down are left to find their own state.
-.nodeset v(xl.close_n)={vdd} v(xl.open_n)={0.25*vdd + 1} v(xl.ngate)=0 v(xl.pgate)={vdd}
-.nodeset v(xs.close_n)={vdd} v(xs.open_n)={0.25*vdd + 1} v(xs.ngate)=0 v(xs.pgate)={vdd}
-.nodeset v(xle.close_n)={vdd} v(xle.open_n)={0.25*vdd + 1} v(xle.ngate)=0 v(xle.pgate)={vdd}
-.nodeset v(xse.close_n)={vdd} v(xse.open_n)={0.25*vdd + 1} v(xse.ngate)=0 v(xse.pgate)={vdd}
-.nodeset v(xrl.open_n)={vdd} v(xrl.close_n)={0.25*vdd + 1} v(xrl.pgate)=0 v(xrl.ngate)={vdd}
-.nodeset v(xrs.open_n)={vdd} v(xrs.close_n)={0.25*vdd + 1} v(xrs.pgate)=0 v(xrs.ngate)={vdd}
+* latch swings between 0 and vdrv, taken here as 0.9 VDD. The cells with VDDD
+* down are left to find their own state.
+.nodeset v(vdrv)={0.9*vdd}
+.nodeset v(xl.close_n)={0.9*vdd} v(xl.open_n)=0 v(xl.ngate)=0 v(xl.pgate)={0.9*vdd}
+.nodeset v(xs.close_n)={0.9*vdd} v(xs.open_n)=0 v(xs.ngate)=0 v(xs.pgate)={0.9*vdd}
+.nodeset v(xle.close_n)={0.9*vdd} v(xle.open_n)=0 v(xle.ngate)=0 v(xle.pgate)={0.9*vdd}
+.nodeset v(xse.close_n)={0.9*vdd} v(xse.open_n)=0 v(xse.ngate)=0 v(xse.pgate)={0.9*vdd}
+.nodeset v(xrl.open_n)={0.9*vdd} v(xrl.close_n)=0 v(xrl.pgate)=0 v(xrl.ngate)={0.9*vdd}
+.nodeset v(xrs.open_n)={0.9*vdd} v(xrs.close_n)=0 v(xrs.pgate)=0 v(xrs.ngate)={0.9*vdd}
 
 * ANALYSIS
 .control
@@ -154,15 +162,19 @@ let down_ngate_l = v(xl0.ngate)
 let down_pgate_l = v(xl0.pgate)
 let down_ngate_s = v(xs0.ngate)
 let down_pgate_s = v(xs0.pgate)
-let down_por = min(v(xl0.por), v(xs0.por))
+let down_vdrv = v(vdrv_0)
+let down_por = v(por_0)
 let down_current = 1e9*max(abs(i(Vhigh_l0)), abs(i(Vhigh_s0)))
+let vdrv_level = v(vdrv)
 let bias = 1e6*abs(i(Vbias))
 echo "vddd_down_ngate_l_v = $&down_ngate_l"
 echo "vddd_down_pgate_l_v = $&down_pgate_l"
 echo "vddd_down_ngate_s_v = $&down_ngate_s"
 echo "vddd_down_pgate_s_v = $&down_pgate_s"
+echo "vddd_down_vdrv_v = $&down_vdrv"
 echo "vddd_down_por_v = $&down_por"
 echo "vddd_down_current_na = $&down_current"
+echo "vdrv_v = $&vdrv_level"
 echo "bias_ua = $&bias"
 
 * ON RESISTANCE
@@ -179,17 +191,17 @@ echo "ron_s_max_ohm = $&ron_s_max"
 * Every node of the stress instances is kept, because the largest gate,
 * drain and source voltages are taken from them below.
 set stressed = ( l le l0 l1 l2 s se s0 s1 s2 )
-set supplies = ( vdd_l vdd vdd vdd_dut_1 vdd_dut_2 vdd_s vdd vdd vdd_dut_1 vdd_dut_2 )
 set logic = ( vddd_l vddd vddd_0 vddd_dut_1 vddd_dut_2 vddd_s vddd vddd_0 vddd_dut_1 vddd_dut_2 )
-set lows = ( vcasp vcasp vcasp vcasp_1 vcasp_2 vcasp vcasp vcasp vcasp_1 vcasp_2 )
-set highs = ( vcasn vcasn vcasn vcasn_1 vcasn_2 vcasn vcasn vcasn vcasn_1 vcasn_2 )
-set inner = ( en_n close_foot open_foot close_mid open_mid close_n open_n ngate_high ngate ngate_low pgate_high pgate pgate_low por )
-save v(vdd) v(vddd) v(vddd_0) v(ground) v(vcasp) v(vcasn) v(vcasp_1) v(vcasn_1) v(vcasp_2) v(vcasn_2)
-+ v(vdd_dut_1) v(vddd_dut_1) v(vdd_dut_2) v(vddd_dut_2) v(vdd_l) v(vddd_l) v(vdd_s) v(vddd_s)
-+ i(Vsupply_l) i(Vlogic_l) i(Vsupply_s) i(Vlogic_s)
+set drives = ( vdrv_l vdrv vdrv_0 vdrv_dut_1 vdrv_dut_2 vdrv_s vdrv vdrv_0 vdrv_dut_1 vdrv_dut_2 )
+set resets = ( por por por_0 por_1 por_2 por por por_0 por_1 por_2 )
+set inner = ( en_n close_n open_n ngate pgate )
+save v(vdd) v(vddd) v(vddd_0) v(ground) v(vdrv) v(por) v(vdrv_0) v(por_0) v(vdrv_1) v(por_1) v(vdrv_2) v(por_2)
++ v(vdd_dut_1) v(vddd_dut_1) v(vdrv_dut_1) v(vdd_dut_2) v(vddd_dut_2) v(vdrv_dut_2)
++ v(vdd_l) v(vddd_l) v(vdrv_l) v(vdd_s) v(vddd_s) v(vdrv_s)
++ i(Vsupply_l) i(Vlogic_l) i(Vdrive_l) i(Vsupply_s) i(Vlogic_s) i(Vdrive_s)
 + i(Vpass_l1) i(Vpass_s1) i(Vpass_l2) i(Vpass_s2)
 + i(Vfeed_l1) i(Vfeed_s1) i(Vfeed_l2) i(Vfeed_s2)
-+ i(Vidle_1) i(Vidle_2) i(Vidle_logic_1) i(Vidle_logic_2)
++ i(Vidle_1) i(Vidle_2) i(Vidle_logic_1) i(Vidle_logic_2) i(Vidle_drive_1) i(Vidle_drive_2)
 foreach cell $stressed
   save v(a_{$cell}) v(b_{$cell}) v(en_{$cell})
   foreach node $inner
@@ -198,8 +210,8 @@ foreach cell $stressed
 end
 tran 1n 60u 0 20n
 
-let half_vdd = vecmax(v(vdd))/2
 let half_vddd = vecmax(v(vddd))/2
+let half_vdrv = v(vdrv)[0]/2
 
 * switching delay, the later of the two gates
 let on_ln = 1
@@ -210,28 +222,28 @@ let off_ln = 1
 let off_lp = 1
 let off_sn = 1
 let off_sp = 1
-meas tran on_ln trig v(en_l) val=$&half_vddd rise=1 targ v(xl.ngate) val=$&half_vdd rise=1
-meas tran on_lp trig v(en_l) val=$&half_vddd rise=1 targ v(xl.pgate) val=$&half_vdd fall=1
-meas tran on_sn trig v(en_s) val=$&half_vddd rise=1 targ v(xs.ngate) val=$&half_vdd rise=1
-meas tran on_sp trig v(en_s) val=$&half_vddd rise=1 targ v(xs.pgate) val=$&half_vdd fall=1
-meas tran off_ln trig v(en_l) val=$&half_vddd fall=1 targ v(xl.ngate) val=$&half_vdd fall=1
-meas tran off_lp trig v(en_l) val=$&half_vddd fall=1 targ v(xl.pgate) val=$&half_vdd rise=1
-meas tran off_sn trig v(en_s) val=$&half_vddd fall=1 targ v(xs.ngate) val=$&half_vdd fall=1
-meas tran off_sp trig v(en_s) val=$&half_vddd fall=1 targ v(xs.pgate) val=$&half_vdd rise=1
+meas tran on_ln trig v(en_l) val=$&half_vddd rise=1 targ v(xl.ngate) val=$&half_vdrv rise=1
+meas tran on_lp trig v(en_l) val=$&half_vddd rise=1 targ v(xl.pgate) val=$&half_vdrv fall=1
+meas tran on_sn trig v(en_s) val=$&half_vddd rise=1 targ v(xs.ngate) val=$&half_vdrv rise=1
+meas tran on_sp trig v(en_s) val=$&half_vddd rise=1 targ v(xs.pgate) val=$&half_vdrv fall=1
+meas tran off_ln trig v(en_l) val=$&half_vddd fall=1 targ v(xl.ngate) val=$&half_vdrv fall=1
+meas tran off_lp trig v(en_l) val=$&half_vddd fall=1 targ v(xl.pgate) val=$&half_vdrv rise=1
+meas tran off_sn trig v(en_s) val=$&half_vddd fall=1 targ v(xs.ngate) val=$&half_vdrv fall=1
+meas tran off_sp trig v(en_s) val=$&half_vddd fall=1 targ v(xs.pgate) val=$&half_vdrv rise=1
 let delay_on = 1e9*max(max(on_ln, on_lp), max(on_sn, on_sp))
 let delay_off = 1e9*max(max(off_ln, off_lp), max(off_sn, off_sp))
 echo "delay_on_ns = $&delay_on"
 echo "delay_off_ns = $&delay_off"
 
 * driver overlap
-* The pull-up of a gate counts as on while its gate is more than 0.5 V below
-* VDD, and the pull-down while its gate is above 0.5 V. The time both are on is
-* summed over the first close and open cycle.
-let quiet = vecmax(v(vdd)) - 0.5
-let both_ln = (v(xl.close_n) lt quiet) and (v(xl.en_n) gt 0.5)
-let both_lp = (v(xl.open_n) lt quiet) and (v(en_l) gt 0.5)
-let both_sn = (v(xs.close_n) lt quiet) and (v(xs.en_n) gt 0.5)
-let both_sp = (v(xs.open_n) lt quiet) and (v(en_s) gt 0.5)
+* Each gate driver is an inverter between vss and vdrv. Both of its devices
+* count as on while its input, close_n or open_n, is more than 0.5 V above vss
+* and more than 0.5 V below vdrv. The time is summed over the first close and
+* open cycle.
+let both_ln = (v(xl.close_n) gt 0.5) and (v(xl.close_n) lt v(vdrv_l) - 0.5)
+let both_lp = (v(xl.open_n) gt 0.5) and (v(xl.open_n) lt v(vdrv_l) - 0.5)
+let both_sn = (v(xs.close_n) gt 0.5) and (v(xs.close_n) lt v(vdrv_s) - 0.5)
+let both_sp = (v(xs.open_n) gt 0.5) and (v(xs.open_n) lt v(vdrv_s) - 0.5)
 let overlap_ln = 1
 let overlap_lp = 1
 let overlap_sn = 1
@@ -245,11 +257,9 @@ let overlap_s = 1e9*max(overlap_sn, overlap_sp)
 echo "overlap_l_ns = $&overlap_l"
 echo "overlap_s_ns = $&overlap_s"
 
-* kick on the shared cascode bias
-let kick_p = vecmax(abs(v(vcasp) - v(vcasp)[0]))
-let kick_n = vecmax(abs(v(vcasn) - v(vcasn)[0]))
-let cas_kick = 1e3*max(kick_p, kick_n)
-echo "cas_kick_mv = $&cas_kick"
+* droop and kick of the shared vdrv
+let vdrv_kick = 1e3*vecmax(abs(v(vdrv) - v(vdrv)[0]))
+echo "vdrv_kick_mv = $&vdrv_kick"
 
 * idle current of one large and one small switch, open then closed
 let idle_open_1 = 1
@@ -260,6 +270,10 @@ let idle_logic_open_1 = 1
 let idle_logic_open_2 = 1
 let idle_logic_closed_1 = 1
 let idle_logic_closed_2 = 1
+let idle_drive_open_1 = 1
+let idle_drive_open_2 = 1
+let idle_drive_closed_1 = 1
+let idle_drive_closed_2 = 1
 meas tran idle_open_1 avg i(Vidle_1) from=38u to=44u
 meas tran idle_open_2 avg i(Vidle_2) from=38u to=44u
 meas tran idle_closed_1 avg i(Vidle_1) from=52u to=60u
@@ -268,18 +282,28 @@ meas tran idle_logic_open_1 avg i(Vidle_logic_1) from=38u to=44u
 meas tran idle_logic_open_2 avg i(Vidle_logic_2) from=38u to=44u
 meas tran idle_logic_closed_1 avg i(Vidle_logic_1) from=52u to=60u
 meas tran idle_logic_closed_2 avg i(Vidle_logic_2) from=52u to=60u
-let idle_open = max(abs(idle_open_1) + abs(idle_logic_open_1), abs(idle_open_2) + abs(idle_logic_open_2))
-let idle_closed = max(abs(idle_closed_1) + abs(idle_logic_closed_1), abs(idle_closed_2) + abs(idle_logic_closed_2))
+meas tran idle_drive_open_1 avg i(Vidle_drive_1) from=38u to=44u
+meas tran idle_drive_open_2 avg i(Vidle_drive_2) from=38u to=44u
+meas tran idle_drive_closed_1 avg i(Vidle_drive_1) from=52u to=60u
+meas tran idle_drive_closed_2 avg i(Vidle_drive_2) from=52u to=60u
+let idle_open = max(abs(idle_open_1) + abs(idle_logic_open_1) + abs(idle_drive_open_1),
++ abs(idle_open_2) + abs(idle_logic_open_2) + abs(idle_drive_open_2))
+let idle_closed = max(abs(idle_closed_1) + abs(idle_logic_closed_1) + abs(idle_drive_closed_1),
++ abs(idle_closed_2) + abs(idle_logic_closed_2) + abs(idle_drive_closed_2))
 let idle = 1e9*max(idle_open, idle_closed)
 echo "idle_na = $&idle"
 
-* supply charge of one close and open cycle
+* supply charge of one close and open cycle, from vdrv and VDD
 let charge_l = 1
 let charge_s = 1
+let charge_drive_l = 1
+let charge_drive_s = 1
 meas tran charge_l integ i(Vsupply_l) from=0.05u to=1.95u
 meas tran charge_s integ i(Vsupply_s) from=0.05u to=1.95u
-let qdrive_l = 1e12*charge_l
-let qdrive_s = 1e12*charge_s
+meas tran charge_drive_l integ i(Vdrive_l) from=0.05u to=1.95u
+meas tran charge_drive_s integ i(Vdrive_s) from=0.05u to=1.95u
+let qdrive_l = 1e12*(charge_l + charge_drive_l)
+let qdrive_s = 1e12*(charge_s + charge_drive_s)
 echo "qdrive_l_pc = $&qdrive_l"
 echo "qdrive_s_pc = $&qdrive_s"
 
@@ -350,12 +374,12 @@ let over_l = 0
 let over_s = 0
 set over_l_worst = none
 set over_s_worst = none
-let stress_vgs_l = vector(27)*0
-let stress_vgd_l = vector(27)*0
-let stress_vds_l = vector(27)*0
-let stress_vgs_s = vector(27)*0
-let stress_vgd_s = vector(27)*0
-let stress_vds_s = vector(27)*0
+let stress_vgs_l = vector(13)*0
+let stress_vgd_l = vector(13)*0
+let stress_vds_l = vector(13)*0
+let stress_vgs_s = vector(13)*0
+let stress_vgd_s = vector(13)*0
+let stress_vds_s = vector(13)*0
 let vgs_max = 0
 let vgd_max = 0
 let vds_max = 0
@@ -365,25 +389,19 @@ set vds_worst = none
 let instance = 1
 foreach cell $stressed
   set x = x{$cell}
-  set hv = $supplies[$&instance]
   set lv = $logic[$&instance]
-  set cp = $lows[$&instance]
-  set cn = $highs[$&instance]
+  set dr = $drives[$&instance]
+  set pr = $resets[$&instance]
   set table = ( xm1 {$x}.en_n en_{$cell} ground xm2 {$x}.en_n en_{$cell} $lv
-  + xm3 {$x}.close_foot en_{$cell} ground xm4 {$x}.open_foot {$x}.en_n ground
-  + xm5 {$x}.close_mid $cn {$x}.close_foot xm6 {$x}.open_mid $cn {$x}.open_foot
-  + xm7 {$x}.close_mid $cp {$x}.close_n xm8 {$x}.open_mid $cp {$x}.open_n
-  + xm9 {$x}.close_n {$x}.open_n $hv xm10 {$x}.open_n {$x}.close_n $hv
-  + xm11 {$x}.ngate_high {$x}.close_n $hv xm12 {$x}.ngate $cp {$x}.ngate_high
-  + xm13 {$x}.ngate $cn {$x}.ngate_low xm14 {$x}.ngate_low {$x}.en_n ground
-  + xm15 {$x}.pgate_high {$x}.open_n $hv xm16 {$x}.pgate $cp {$x}.pgate_high
-  + xm17 {$x}.pgate $cn {$x}.pgate_low xm18 {$x}.pgate_low en_{$cell} ground
-  + xm19 {$x}.close_n $cn $hv xm20 {$x}.open_n $cn $hv xm21 {$x}.por $lv ground xm22 {$x}.por $cn $hv
-  + xm23 ground $cp {$x}.por xm24 {$x}.open_foot {$x}.por ground xm25 {$x}.ngate_low {$x}.por ground
-  + xm26 a_{$cell} {$x}.ngate b_{$cell} xm27 a_{$cell} {$x}.pgate b_{$cell} )
+  + xm3 {$x}.close_n en_{$cell} ground xm4 {$x}.open_n {$x}.en_n ground
+  + xm5 {$x}.close_n {$x}.open_n $dr xm6 {$x}.open_n {$x}.close_n $dr
+  + xm7 {$x}.open_n $pr ground
+  + xm8 {$x}.ngate {$x}.close_n $dr xm9 {$x}.ngate {$x}.close_n ground
+  + xm10 {$x}.pgate {$x}.open_n $dr xm11 {$x}.pgate {$x}.open_n ground
+  + xm12 a_{$cell} {$x}.ngate b_{$cell} xm13 a_{$cell} {$x}.pgate b_{$cell} )
   let device = 0
   let word = 1
-  repeat 27
+  repeat 13
     let drain = word + 1
     let gate = word + 2
     let source = word + 3
@@ -430,7 +448,7 @@ foreach cell $stressed
 end
 let device = 0
 let number = 1
-repeat 27
+repeat 13
   let value = stress_vgs_l[device]
   echo "vgs_l_xm{$&number}_v = $&value"
   let value = stress_vgd_l[device]

@@ -71,6 +71,31 @@ Power-up conduction read falsely
   when the latch settles near VDD = 0.6 V. The bench now takes the mean of the current into a and out of b,
   which leaves 17 to 34 nA of subthreshold leakage.
 
+Gate-stress switch cells tripled the cost of a channel run
+  The first cells that kept every device under 3.3 V held 27 transistors each (a latch behind NMOS and PMOS
+  cascodes, stacked drivers, keepers and a power-on clear in every switch), and the extraction splits every
+  finger into a device of its own, so the drawn core alone held 416. A fast-mode run at tt took 686 CPU seconds
+  on an otherwise idle machine, and CI 369 CPU minutes. Of each run's cost about 80 % was the evaluation of the
+  devices and most of the time points sat in the first 10 ns after each switching edge, where the chain of
+  latch, cascodes and drivers moved. The cells were rebuilt around a shared rail, vdrv, a little under 0.9 VDD
+  (cvc_gatesupply). Every latch and driver now runs between vss and vdrv as plain CMOS, 13 transistors a switch,
+  and the transmission gates have fewer and wider fingers (20 and 22 um), so the drawn core holds 207.
+
+Switches conducting together during the supply ramp
+  The first cut of the rebuilt cells read overlap_ns = 61 ns in every channel run, all of it between 2.05 and
+  2.12 us, with both supplies ramping together. At VDD = 1.35 V and VDDD = 0.5 V por was already low, the
+  latches were undecided and the PMOS gates sat at vdrv, 0.45 V under VDD, so the summing node, near VDD, turned
+  the transfer and reset PMOS on. Halving the pull-up of vdrv and a stronger por load did not clear it. A 0.5 pF
+  capacitor from por to VDD lifts por with the ramp, before any device can hold it, and overlap_ns is 0 again.
+
+Latch low side kicked below vss at each opening edge
+  When en falls, XM3 lets go of close_n, and open_n then falls by vdrv within half a nanosecond and couples
+  through the gate of XM5 into close_n, which nothing holds yet. close_n went to -0.39 V (large cell) and
+  -0.54 V (small cell) at the fast corner, which put up to 3.75 V across XM6 and XM8 for about 3 ns. The loads
+  XM5 and XM6 went from 0.5/3 um to 0.3/1 um (a third of the gate, the same strength), XM9 grew so that its gate
+  holds close_n, and vdrv moved from VDD - (VDD - |V_GS|)/7 to VDD - (VDD - |V_GS|)/5 (3.07 V at the fast
+  corner). A cascode on XM3 and XM4 would have taken the dip to about -0.12 V for two more devices a switch.
+
 Benches
 -------
 

@@ -336,16 +336,6 @@ def opamp():
 
 # SWITCHES
 
-def cascode(rail, gate, foot, bias, mid, pairs, extra=0):
-    """Switch and cascode fingers on a shared foot, two of each per pair, then extra pairs of switch fingers."""
-    nets = [rail]
-    for _ in range(pairs):
-        nets += [gate, foot, bias, mid, bias, foot, gate, rail]
-    for _ in range(extra):
-        nets += [gate, foot, gate, rail]
-    return " ".join(nets)
-
-
 def alternate(outer, gate, inner, fingers):
     nets = [outer]
     for index in range(fingers):
@@ -365,248 +355,209 @@ def riser(cell, x, y1, y2, taps=(), width=0.3):
         via(cell, 2, x, y)
 
 
-def jumper(cell, y, x1, x2, width=0.3):
-    """A Metal4 run between two risers."""
-    wire(cell, "Metal4", x1, y, x2, y, width)
-    for x in (x1, x2):
-        via(cell, 3, x, y)
+def switch_frame(cell, width, height, rail, enable, control, gate):
+    """Draws a switch cell's substrate ring and vdd rail, and its three n-wells with their ties.
 
-
-def switch_frame(cell, width, height, rail, tie, long, upper, gate, well_right):
-    """Draws a switch cell's substrate ring, vdd rail, n-well tie and wells."""
-    long_x, long_y = long
-    p_x, p_y, p_width = upper
-    tg_p_x, tg_y, tg_p_width = gate
+    enable is (x, y, width, finger) of the inverter PMOS, whose well is on vddd; control is (x, y, width, track)
+    of the latch and driver PMOS row, whose well is on vdrv; gate is (x, y, width, finger) of the transmission
+    gate's PMOS, whose well is on vdd.
+    """
     ring(cell, "ptap1", 0, 0, width, height)
     rect(cell, "Metal2", 0, rail, width, rail + 2.0)
-    tap(cell, "ntap1", long_x, tie, tg_p_x + tg_p_width - long_x, 1.0)
-    for x in range(int(long_x) + 1, int(tg_p_x + tg_p_width)):
-        via(cell, 1, x, tie + 0.5)
-    rect(cell, "NWell", long_x - 0.62, tie - 0.24, well_right, long_y + 1.12)
-    rect(cell, "NWell", p_x - 0.62, p_y - 0.62, p_x + p_width + 0.62, tie)
-    rect(cell, "NWell", tg_p_x - 0.62, tg_y - 0.62, well_right, tie)
 
+    # VDDD WELL
+    # The tie sits left of the row, and its Metal1 reaches the source strip directly.
+    x, y, row_width, finger = enable
+    tap(cell, "ntap1", x - 2.4, y, 1.0, finger)
+    rect(cell, "Metal1", x - 1.6, y + finger - 0.7, x + 0.23, y + finger - 0.3)
+    rect(cell, "NWell", x - 2.64, y - 0.62, x + row_width + 0.62, y + finger + 0.62)
 
-def por_capacitor(cell, por_x, stack_y, cap_x, cap_y, rail):
-    """Places the power-on clear's 5 um MIM with its stack down to por and its strap to the vdd rail."""
-    place(cell, pcell("cmim", w=um(5), l=um(5)), cap_x, cap_y)
-    place(cell, pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
-                      vt1_columns=1, vt1_rows=1), por_x, stack_y)
-    rect(cell, "TopMetal1", por_x, stack_y - 1.0, cap_x + 0.5, stack_y + 1.0)
-    place(cell, pcell("via_stack", b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2), cap_x + 2.5, rail + 1.0)
+    # VDRV WELL
+    x, y, row_width, track = control
+    tap(cell, "ntap1", x, track + 0.6, row_width, 1.0)
+    rect(cell, "Metal2", x, track - BUS / 2, x + row_width, track + 1.75)
+    for tie_x in range(int(x) + 1, int(x + row_width)):
+        via(cell, 1, tie_x, track + 1.1)
+    rect(cell, "NWell", x - 0.62, y - 0.62, x + row_width + 0.62, track + 1.84)
+
+    # VDD WELL
+    # The tie runs beside the fingers, whose far end would otherwise lie more than 20 um from it (LU.a).
+    x, y, row_width, finger = gate
+    tie_x = x + row_width + 1.0
+    tap(cell, "ntap1", tie_x, y, 1.0, finger)
+    rect(cell, "NWell", x - 0.62, y - 0.62, tie_x + 1.3, y + finger + 0.62)
+    stack(cell, 1, 3, tie_x + 0.5, y + finger - 1.0)
+    riser(cell, tie_x + 0.5, y + finger - 1.0, rail + 1.0, [rail + 1.0])
 
 
 def switch_large():
     """Draws cvc_switch_l; returns the cell, its outline and its ports as {net: (metal, x, y)}, unlabelled."""
     cell = layout.create_cell("cvc_switch_l")
-    width, height = 81.0, 28.5
-    n_x, n_y, enable_x, enable_y = 2.5, 6.5, 4.0, 9.5
-    p_x, p_y, long_x, long_y = 15.0, 14.5, 2.5, 24.5
-    tg_n_x, tg_p_x, tg_y = 50.0, 59.38, 3.0
-    rail, tie = 20.25, 21.1  # vdd rail bottom edge, its n-well tie
+    width, height, rail = 41.8, 32.5, 29.25
+    n_x, n_y, enable_x, p_x, p_y = 2.5, 10.0, 4.5, 13.0, 16.0
+    tg_n_x, tg_p_x, tg_y = 23.5, 29.0, 4.5
 
     # CONTROL NMOS
     nmos = Row("cvc_switch_l_nmos", "nmosHV", [
-        (1, 0.45, "en_n en vss"),  # XM1
-        (3, 0.6, cascode("vss", "en", "close_foot", "vcasn", "close_mid", 2)),  # XM3, XM5
-        (3, 0.6, cascode("vss", "en", "pgate_low", "vcasn", "pgate", 2, 2)),  # XM18, XM17
-        (1, 0.6, "vss vddd por"),  # XM21
-        (3, 0.6, cascode("vss", "en_n", "open_foot", "vcasn", "open_mid", 2)),  # XM4, XM6
-        (2, 0.6, "open_foot por vss por ngate_low"),  # XM24, XM25
-        (3, 0.6, cascode("vss", "en_n", "ngate_low", "vcasn", "ngate", 1, 1)),  # XM14, XM13
-    ], [["en_n", "close_mid", "pgate", "por", "open_mid", "ngate"], ["close_foot", "pgate_low", "open_foot", "ngate_low"],
-        ["vss"]], [["en", "por"], ["vddd", "en_n"], ["vcasn"]],
-        reach=shifted({"vss": (0, width), "en": (0, None), "vddd": (0, None), "vcasn": (0, None),
-                       "en_n": (None, 5.7), "pgate": (None, 21.6), "por": (None, 30.2), "gate por": (27.45, None),
-                       "ngate": (None, 48.8)}, n_x)
+        (1, 0.45, "vss en en_n"),  # XM1
+        (1, 0.6, "vss por open_n"),  # XM7
+        (5, 0.6, "vss en_n open_n en_n vss"),  # XM4
+        (5, 0.6, "vss en close_n en vss"),  # XM3
+        (6, 1, "vss close_n ngate close_n vss"),  # XM9
+        (3, 0.6, "vss open_n pgate open_n vss"),  # XM11
+    ], [["en_n", "open_n", "close_n", "ngate", "pgate"], ["vss"]], [["en", "close_n", "open_n"], ["por", "en_n"]],
+        reach=shifted({"vss": (0, None), "en": (0, None), "por": (0, None), "en_n": (None, 4.8),
+                       "ngate": (None, 18.2), "pgate": (None, tg_p_x + 1.0)}, n_x), gap=1.5
     ).at(cell, n_x, n_y, mirror=True)
 
-    # ENABLE INVERTER PMOS, IN ITS OWN WELL ON VDDD
-    enable = Row("cvc_switch_l_enable", "pmosHV", [(6, 0.4, "vddd en en_n")], [["en_n"], ["vddd"]], [["en"]],
-                 reach=shifted({"en_n": (None, 30.7), "vddd": (3.0, None)}, enable_x)).at(cell, enable_x, enable_y)
-    tap(cell, "ntap1", enable_x - 2.4, enable_y, 1.0, 6.0)
-    rect(cell, "Metal1", enable_x - 1.6, enable_y + 5.3, enable_x + 0.23, enable_y + 5.7)
-    rect(cell, "NWell", enable_x - 2.64, enable_y - 0.62, enable_x + 1.7, enable_y + 6.62)
+    # ENABLE INVERTER PMOS
+    enable = Row("cvc_switch_l_enable", "pmosHV", [(3, 0.4, "vddd en en_n")], [["en_n"], ["vddd"]], [["en"]],
+                 reach=shifted({"en_n": (3.8, 8.8), "vddd": (0, None)}, enable_x)).at(cell, enable_x, p_y)
 
-    # CONTROL PMOS
+    # LATCH AND DRIVER PMOS
     pmos = Row("cvc_switch_l_pmos", "pmosHV", [
-        (3, 0.5, alternate("close_n", "vcasp", "close_mid", 4) + " open_n "
-         + cascode("vdd", "open_n", "pgate_high", "vcasp", "pgate", 2)),  # XM7, XM9, XM15, XM16
-        (0.5, 0.5, "vss vcasp por"),  # XM23
-        (3, 0.5, alternate("open_n", "vcasp", "open_mid", 4) + " close_n "
-         + cascode("vdd", "close_n", "ngate_high", "vcasp", "ngate", 1)),  # XM8, XM10, XM11, XM12
-    ], [["close_mid", "pgate", "por", "open_mid", "ngate"], ["close_n", "pgate_high", "vss", "open_n", "ngate_high"],
-        ["vdd"]], [["open_n"], ["close_n"], ["vcasp"]],
-        reach=shifted({"vcasp": (0, None), "gate open_n": (None, 45.0), "gate close_n": (14.5, None),
-                      "close_mid": (10.0, None), "ngate": (None, 48.8)}, p_x)
+        (0.3, 1, "close_n open_n vdrv close_n open_n"),  # XM5, XM6
+        (4, 0.5, "vdrv close_n ngate close_n vdrv"),  # XM8
+        (6, 0.5, "vdrv open_n pgate open_n vdrv"),  # XM10
+    ], [["close_n", "open_n", "ngate", "pgate"], ["vdrv"]], [["close_n"], ["open_n"]],
+        reach=shifted({"vdrv": (0, None), "close_n": (None, 13.5), "gate close_n": (12.5, None),
+                       "gate open_n": (6.3, None)}, p_x)
     ).at(cell, p_x, p_y)
 
-    # KEEPERS AND POWER-ON PULL-UP
-    keepers = Row("cvc_switch_l_keepers", "pmosHV", [
-        (0.5, 20, "close_n vcasn vdd vcasn por"),  # XM19, XM22
-        (0.5, 20, "vdd vcasn open_n"),  # XM20
-    ], [["close_n", "por", "open_n"], ["vdd"]], [["vcasn"]],
-        reach=shifted({"close_n": (None, 15.5), "por": (28.5, None), "open_n": (44.41, None)}, long_x)
-    ).at(cell, long_x, long_y)
-
     # TRANSMISSION GATE
-    # b, the summing side, takes the outer strips as in the schematic's junction areas.
-    tg_n = Row("cvc_switch_l_tg_n", "nmosHV", [(10, 0.6, alternate("b", "ngate", "a", 8))], [["b"], ["a"]],
-               [["ngate"]], reach=shifted({"ngate": (48.2, None), "a": (49.2, 60.5), "b": (None, 59.6)}, tg_n_x)
-               ).at(cell, tg_n_x, tg_y)
-    tg_p = Row("cvc_switch_l_tg_p", "pmosHV", [(10, 0.5, alternate("b", "pgate", "a", 22))], [["b"], ["a"]],
-               [["pgate"]], reach=shifted({"b": (None, width)}, tg_p_x)).at(cell, tg_p_x, tg_y)
+    # b, the summing side, takes the outer strips. The NMOS stands 2 um higher, so that both rows share their
+    # a and b tracks, and the PMOS gate track is the pgate bus of the control row.
+    tg_n = Row("cvc_switch_l_tg_n", "nmosHV", [(20, 0.6, alternate("b", "ngate", "a", 4))], [["b"], ["a"]],
+               [["ngate"]], reach=shifted({"ngate": (17.2, None), "a": (23.0, None), "b": (None, tg_p_x + 0.5)}, tg_n_x)
+               ).at(cell, tg_n_x, tg_y + 2.0)
+    tg_p = Row("cvc_switch_l_tg_p", "pmosHV", [(22, 0.5, alternate("b", "pgate", "a", 10))], [["b"], ["a"]],
+               [["pgate"]], reach=shifted({"a": (tg_n_x + 3.0, None), "b": (None, width)}, tg_p_x)
+               ).at(cell, tg_p_x, tg_y)
 
     # WELLS, TIES, RAIL AND RING
-    switch_frame(cell, width, height, rail, tie, (long_x, long_y), (p_x, p_y, pmos.width), (tg_p_x, tg_y, tg_p.width),
-                 tg_p_x + tg_p.width + 0.62)
+    switch_frame(cell, width, height, rail, (enable_x, p_y, enable.width, 3),
+                 (p_x, p_y, pmos.width, pmos.tracks["vdrv"]), (tg_p_x, tg_y, tg_p.width, 22))
+    via(cell, 1, 0.5, nmos.tracks["vss"])
+    # The rows' ThickGateOx would leave gaps under 0.86 um here (TGO.e), so it is closed across them.
+    rect(cell, "ThickGateOx", n_x + nmos.width, tg_y + 1.0, tg_n_x, n_y + 1.0)
+    rect(cell, "ThickGateOx", p_x + pmos.width, p_y - 1.0, tg_n_x, p_y + 6.62)
+    rect(cell, "ThickGateOx", tg_n_x + tg_n.width, tg_y + 1.0, tg_p_x, tg_y + 22.62)
 
-    # LEVEL SHIFTER AND DRIVERS
-    riser(cell, 3.3, nmos.gate_tracks["vddd"], enable.tracks["vddd"],
-          [nmos.gate_tracks["vddd"], enable.tracks["vddd"]])
-    riser(cell, 5.45, nmos.tracks["en_n"], enable.tracks["en_n"], [nmos.tracks["en_n"], enable.tracks["en_n"]])
-    riser(cell, 30.4, nmos.gate_tracks["en_n"], enable.tracks["en_n"],
+    # ENABLE
+    riser(cell, 4.3, nmos.tracks["en_n"], enable.tracks["en_n"], [nmos.tracks["en_n"], enable.tracks["en_n"]])
+    riser(cell, 5.0, nmos.gate_tracks["en"], enable.gate_tracks["en"],
+          [nmos.gate_tracks["en"], enable.gate_tracks["en"]])
+    riser(cell, 8.3, nmos.gate_tracks["en_n"], enable.tracks["en_n"],
           [nmos.gate_tracks["en_n"], enable.tracks["en_n"]])
-    for x, net in ((10.5, "close_mid"), (21.2, "pgate"), (31.8, "open_mid")):
-        riser(cell, x, nmos.tracks[net], pmos.tracks[net], [nmos.tracks[net], pmos.tracks[net]])
-    riser(cell, 14.0, nmos.gate_tracks["vcasn"], keepers.gate_tracks["vcasn"],
-          [nmos.gate_tracks["vcasn"], keepers.gate_tracks["vcasn"]])
-    riser(cell, 15.0, pmos.gate_tracks["close_n"], keepers.tracks["close_n"],
-          [pmos.gate_tracks["close_n"], pmos.tracks["close_n"], keepers.tracks["close_n"]])
-    riser(cell, 33.0, pmos.gate_tracks["open_n"], pmos.tracks["open_n"],
+
+    # LATCH
+    riser(cell, 6.8, nmos.tracks["open_n"], pmos.gate_tracks["open_n"],
+          [nmos.tracks["open_n"], pmos.gate_tracks["open_n"]])
+    riser(cell, 13.0, nmos.tracks["close_n"], pmos.tracks["close_n"],
+          [nmos.tracks["close_n"], pmos.gate_tracks["close_n"], pmos.tracks["close_n"]])
+    riser(cell, 15.5, pmos.gate_tracks["open_n"], pmos.tracks["open_n"],
           [pmos.gate_tracks["open_n"], pmos.tracks["open_n"]])
-    riser(cell, 44.7, pmos.gate_tracks["open_n"], keepers.tracks["open_n"],
-          [pmos.gate_tracks["open_n"], keepers.tracks["open_n"]])
-    riser(cell, 27.7, nmos.tracks["vss"], pmos.tracks["vss"], [nmos.tracks["vss"], pmos.tracks["vss"]])
-    riser(cell, 40.0, rail + 1.0, keepers.tracks["vdd"], [rail + 1.0, keepers.tracks["vdd"]])
+    riser(cell, 16.4, nmos.gate_tracks["close_n"], pmos.gate_tracks["close_n"],
+          [nmos.gate_tracks["close_n"], pmos.gate_tracks["close_n"]])
+    riser(cell, 21.9, nmos.gate_tracks["open_n"], pmos.gate_tracks["open_n"],
+          [nmos.gate_tracks["open_n"], pmos.gate_tracks["open_n"]])
 
-    # POWER-ON CLEAR
-    por_x, stack_y = 28.8, 22.5
-    riser(cell, por_x, nmos.tracks["por"], keepers.tracks["por"],
-          [nmos.tracks["por"], nmos.gate_tracks["por"], pmos.tracks["por"], keepers.tracks["por"]])
-    por_capacitor(cell, por_x, stack_y, 31.5, 20.0, rail)
-
-    # GATES OF THE TRANSMISSION GATE
-    riser(cell, 48.5, tg_n.gate_tracks["ngate"], pmos.tracks["ngate"],
-          [tg_n.gate_tracks["ngate"], nmos.tracks["ngate"], pmos.tracks["ngate"]])
-    riser(cell, 60.0, tg_p.gate_tracks["pgate"], 5.0, [tg_p.gate_tracks["pgate"]])
-    jumper(cell, 5.0, 21.2, 60.0)
+    # DRIVERS
+    riser(cell, 17.7, nmos.tracks["ngate"], pmos.tracks["ngate"],
+          [nmos.tracks["ngate"], tg_n.gate_tracks["ngate"], pmos.tracks["ngate"]])
+    riser(cell, 20.9, nmos.tracks["pgate"], pmos.tracks["pgate"], [nmos.tracks["pgate"], pmos.tracks["pgate"]])
 
     # INPUT SIDE TO THE LEFT EDGE
-    a_x = 49.5
-    stack(cell, 2, 4, a_x, tg_n.tracks["a"])
-    rect(cell, "Metal4", 0, tg_n.tracks["a"] - 0.25, a_x + 0.2, tg_n.tracks["a"] + 0.25)
+    a_x, a_y = 23.2, tg_n.tracks["a"]
+    stack(cell, 2, 4, a_x, a_y)
+    rect(cell, "Metal4", 0, a_y - 0.25, a_x + 0.2, a_y + 0.25)
 
-    ports = {"a": ("Metal4", 0.3, tg_n.tracks["a"]), "b": ("Metal2", width - 0.3, tg_n.tracks["b"]),
-             "vss": ("Metal2", 0.3, nmos.tracks["vss"]), "vdd": ("Metal2", 0.3, rail + 1.0)}
-    for net in ("en", "vddd", "vcasn"):
-        ports[net] = ("Metal2", 0.3, nmos.gate_tracks[net])
-    ports["vcasp"] = ("Metal2", 0.3, pmos.gate_tracks["vcasp"])
+    ports = {"a": ("Metal4", 0.3, a_y), "b": ("Metal2", width - 0.3, tg_p.tracks["b"]),
+             "vss": ("Metal2", 0.3, nmos.tracks["vss"]), "vdd": ("Metal2", 0.3, rail + 1.0),
+             "en": ("Metal2", 0.3, nmos.gate_tracks["en"]), "por": ("Metal2", 0.3, nmos.gate_tracks["por"]),
+             "vddd": ("Metal2", 0.3, enable.tracks["vddd"]), "vdrv": ("Metal2", 0.3, pmos.tracks["vdrv"])}
     return cell, (width, height), ports
 
 
 def switch_small():
     """Draws cvc_switch_s; returns the cell, its outline and its ports as {net: (metal, x, y)}, unlabelled."""
     cell = layout.create_cell("cvc_switch_s")
-    width, height = 67.2, 30.5
-    # The control rows sit under the keepers' drains, which they take, and leave the left of the cell empty.
-    n_x, n_y, enable_x, enable_y = 29.0, 7.5, 30.5, 10.5
-    p_x, p_y, long_x, long_y = 35.0, 15.5, 2.5, 26.5
-    tg_n_x, tg_p_x, tg_y = 60.48, 63.0, 8.0
-    rail, tie, crossing = 22.25, 23.1, 17.5  # crossing: en_n over the PMOS row
+    width, height, rail = 30.8, 23.75, 20.25
+    n_x, n_y, enable_x, p_x, p_y = 2.5, 8.0, 4.5, 13.5, 14.0
+    tg_n_x, tg_p_x, tg_y = 22.4, 25.0, 4.5
 
     # CONTROL NMOS
     nmos = Row("cvc_switch_s_nmos", "nmosHV", [
-        (0.5, 0.45, "en_n en vss"),  # XM1
-        (4, 0.6, "vss en close_foot vcasn close_mid"),  # XM3, XM5
-        (2, 0.6, "vss en pgate_low vcasn pgate"),  # XM18, XM17
-        (1, 0.6, "vss vddd por"),  # XM21
-        (4, 0.6, "vss en_n open_foot vcasn open_mid"),  # XM4, XM6
-        (1, 0.6, "open_foot por vss por ngate_low"),  # XM24, XM25
-        (1, 0.6, "vss en_n ngate_low vcasn ngate"),  # XM14, XM13
-    ], [["en_n", "close_mid", "pgate", "por", "open_mid", "ngate"], ["close_foot", "pgate_low", "open_foot", "ngate_low"],
-        ["vss"]], [["en", "por"], ["vddd", "en_n"], ["vcasn"]],
-        reach=shifted({"vss": (0, width), "en": (0, None), "vddd": (0, None), "vcasn": (0, None), "en_n": (None, 32.2),
-                       "gate por": (38.3, None), "open_mid": (None, 45.2), "ngate": (None, 51.5)}, n_x)
+        (0.5, 0.45, "vss en en_n"),  # XM1
+        (1, 0.6, "vss por open_n"),  # XM7
+        (4, 0.6, "vss en_n open_n"),  # XM4
+        (4, 0.6, "vss en close_n"),  # XM3
+        (4, 1, "vss close_n ngate close_n vss"),  # XM9
+        (1, 0.6, "vss open_n pgate"),  # XM11
+    ], [["en_n", "open_n", "close_n", "ngate", "pgate"], ["vss"]], [["en", "close_n", "open_n"], ["por", "en_n"]],
+        reach=shifted({"vss": (0, width), "en": (0, None), "por": (0, None), "en_n": (None, 4.8),
+                       "gate en_n": (7.8, None), "gate open_n": (20.3, None), "ngate": (None, 18.8),
+                       "pgate": (None, tg_p_x + 1.0)}, n_x), gap=2.0
     ).at(cell, n_x, n_y, mirror=True)
 
-    # ENABLE INVERTER PMOS, IN ITS OWN WELL ON VDDD
-    enable = Row("cvc_switch_s_enable", "pmosHV", [(2, 0.4, "vddd en en_n")], [["en_n"], ["vddd"]], [["en"]],
-                 reach=shifted({"vddd": (enable_x - 1.0, None)}, enable_x)).at(cell, enable_x, enable_y)
-    tap(cell, "ntap1", enable_x - 2.4, enable_y, 1.0, 2.0)
-    rect(cell, "Metal1", enable_x - 1.6, enable_y + 0.8, enable_x + 0.23, enable_y + 1.2)
-    rect(cell, "NWell", enable_x - 2.64, enable_y - 0.62, enable_x + 1.7, enable_y + 2.62)
+    # ENABLE INVERTER PMOS
+    enable = Row("cvc_switch_s_enable", "pmosHV", [(1, 0.4, "vddd en en_n")], [["en_n"], ["vddd"]], [["en"]],
+                 reach=shifted({"en_n": (3.8, 8.8), "vddd": (0, None)}, enable_x)).at(cell, enable_x, p_y)
 
-    # CONTROL PMOS
+    # LATCH AND DRIVER PMOS
     pmos = Row("cvc_switch_s_pmos", "pmosHV", [
-        (4, 0.5, "close_mid vcasp close_n"),  # XM7
-        (1, 0.5, "close_n open_n vdd"),  # XM9
-        (2, 0.5, "vdd open_n pgate_high vcasp pgate"),  # XM15, XM16
-        (0.5, 0.5, "vss vcasp por"),  # XM23
-        (4, 0.5, "open_n vcasp open_mid"),  # XM8
-        (1, 0.5, "open_n close_n vdd close_n ngate_high vcasp ngate"),  # XM10, XM11, XM12
-    ], [["close_mid", "pgate", "por", "open_mid", "ngate"], ["close_n", "pgate_high", "vss", "open_n", "ngate_high"],
-        ["vdd"]], [["open_n"], ["close_n"], ["vcasp"]],
-        reach=shifted({"vcasp": (0, None), "gate open_n": (None, 46.5), "gate close_n": (36.5, None),
-                       "close_mid": (33.0, None), "pgate": (36.2, None), "open_mid": (44.6, None),
-                       "ngate": (None, 51.5)}, p_x)
+        (0.3, 1, "close_n open_n vdrv close_n open_n"),  # XM5, XM6
+        (1, 0.5, "vdrv close_n ngate"),  # XM8
+        (2, 0.5, "vdrv open_n pgate"),  # XM10
+    ], [["close_n", "open_n", "ngate", "pgate"], ["vdrv"]], [["close_n"], ["open_n"]],
+        reach=shifted({"vdrv": (0, None), "close_n": (None, 13.8), "pgate": (None, 21.8),
+                       "gate close_n": (12.8, None), "gate open_n": (6.4, None)}, p_x)
     ).at(cell, p_x, p_y)
-
-    # KEEPERS AND POWER-ON PULL-UP
-    keepers = Row("cvc_switch_s_keepers", "pmosHV", [
-        (0.5, 20, "close_n vcasn vdd vcasn por"),  # XM19, XM22
-        (0.5, 20, "vdd vcasn open_n"),  # XM20
-    ], [["close_n", "por", "open_n"], ["vdd"]], [["vcasn"]],
-        reach=shifted({"close_n": (None, 37.9), "open_n": (45.5, None)}, long_x)
-    ).at(cell, long_x, long_y)
 
     # TRANSMISSION GATE
     # Both sides leave at the right edge, so that neither crosses the control rows.
     tg_n = Row("cvc_switch_s_tg_n", "nmosHV", [(4, 0.6, "b ngate a")], [["b"], ["a"]], [["ngate"]],
-               reach=shifted({"ngate": (50.7, None), "a": (None, 63.8), "b": (None, 63.3)}, tg_n_x)
+               reach=shifted({"ngate": (17.8, None), "a": (None, tg_p_x + 1.0), "b": (None, tg_p_x + 0.5)}, tg_n_x)
                ).at(cell, tg_n_x, tg_y + 2.0)
     tg_p = Row("cvc_switch_s_tg_p", "pmosHV", [(6, 0.5, alternate("b", "pgate", "a", 2))], [["b"], ["a"]],
                [["pgate"]], reach=shifted({"a": (None, width), "b": (None, width)}, tg_p_x)).at(cell, tg_p_x, tg_y)
 
     # WELLS, TIES, RAIL AND RING
-    switch_frame(cell, width, height, rail, tie, (long_x, long_y), (p_x, p_y, pmos.width), (tg_p_x, tg_y, tg_p.width),
-                 long_x + keepers.width + 0.62)
+    switch_frame(cell, width, height, rail, (enable_x, p_y, enable.width, 1),
+                 (p_x, p_y, pmos.width, pmos.tracks["vdrv"]), (tg_p_x, tg_y, tg_p.width, 6))
+    for x in (0.5, width - 0.5):
+        via(cell, 1, x, nmos.tracks["vss"])
+    # The rows' ThickGateOx would leave a gap under 0.86 um here (TGO.e), so it is closed across it.
+    rect(cell, "ThickGateOx", tg_n_x + tg_n.width, tg_y + 1.0, tg_p_x, tg_y + 6.62)
 
-    # LEVEL SHIFTER AND DRIVERS
-    riser(cell, 29.8, nmos.gate_tracks["vddd"], enable.tracks["vddd"],
-          [nmos.gate_tracks["vddd"], enable.tracks["vddd"]])
-    riser(cell, 31.7, nmos.tracks["en_n"], crossing, [nmos.tracks["en_n"], enable.tracks["en_n"], crossing])
-    riser(cell, 40.5, nmos.gate_tracks["en_n"], crossing, [nmos.gate_tracks["en_n"], crossing])
-    wire(cell, "Metal2", 31.7, crossing, 40.5, crossing, 0.5)
-    for x, net in ((33.4, "close_mid"), (36.6, "pgate"), (44.9, "open_mid")):
-        riser(cell, x, nmos.tracks[net], pmos.tracks[net], [nmos.tracks[net], pmos.tracks[net]])
-    riser(cell, 34.4, nmos.gate_tracks["vcasn"], keepers.gate_tracks["vcasn"],
-          [nmos.gate_tracks["vcasn"], keepers.gate_tracks["vcasn"]])
-    riser(cell, 37.5, pmos.gate_tracks["close_n"], keepers.tracks["close_n"],
-          [pmos.gate_tracks["close_n"], pmos.tracks["close_n"], keepers.tracks["close_n"]])
-    riser(cell, 46.0, pmos.gate_tracks["open_n"], keepers.tracks["open_n"],
-          [pmos.gate_tracks["open_n"], pmos.tracks["open_n"], keepers.tracks["open_n"]])
-    riser(cell, 42.4, nmos.tracks["vss"], pmos.tracks["vss"], [nmos.tracks["vss"], pmos.tracks["vss"]])
-    riser(cell, 40.0, rail + 1.0, keepers.tracks["vdd"], [rail + 1.0, keepers.tracks["vdd"]])
+    # ENABLE
+    riser(cell, 4.3, nmos.tracks["en_n"], enable.tracks["en_n"], [nmos.tracks["en_n"], enable.tracks["en_n"]])
+    riser(cell, 5.0, nmos.gate_tracks["en"], enable.gate_tracks["en"],
+          [nmos.gate_tracks["en"], enable.gate_tracks["en"]])
+    riser(cell, 8.3, nmos.gate_tracks["en_n"], enable.tracks["en_n"],
+          [nmos.gate_tracks["en_n"], enable.tracks["en_n"]])
 
-    # POWER-ON CLEAR
-    por_x, stack_y = 43.43, 24.0
-    riser(cell, 38.8, nmos.tracks["por"], nmos.gate_tracks["por"], [nmos.tracks["por"], nmos.gate_tracks["por"]])
-    riser(cell, por_x, nmos.gate_tracks["por"], keepers.tracks["por"],
-          [nmos.gate_tracks["por"], pmos.tracks["por"], keepers.tracks["por"]])
-    por_capacitor(cell, por_x, stack_y, 46.0, 21.0, rail)
+    # LATCH
+    riser(cell, 6.9, nmos.tracks["open_n"], pmos.gate_tracks["open_n"],
+          [nmos.tracks["open_n"], pmos.gate_tracks["open_n"]])
+    riser(cell, 13.3, nmos.tracks["close_n"], pmos.tracks["close_n"],
+          [nmos.tracks["close_n"], pmos.gate_tracks["close_n"], pmos.tracks["close_n"]])
+    riser(cell, 16.75, pmos.gate_tracks["open_n"], pmos.tracks["open_n"],
+          [pmos.gate_tracks["open_n"], pmos.tracks["open_n"]])
+    riser(cell, 16.1, nmos.gate_tracks["close_n"], pmos.gate_tracks["close_n"],
+          [nmos.gate_tracks["close_n"], pmos.gate_tracks["close_n"]])
+    riser(cell, 20.6, nmos.gate_tracks["open_n"], pmos.gate_tracks["open_n"],
+          [nmos.gate_tracks["open_n"], pmos.gate_tracks["open_n"]])
 
-    # GATES OF THE TRANSMISSION GATE
-    riser(cell, 51.0, nmos.tracks["ngate"], pmos.tracks["ngate"],
+    # DRIVERS
+    riser(cell, 18.3, nmos.tracks["ngate"], pmos.tracks["ngate"],
           [nmos.tracks["ngate"], tg_n.gate_tracks["ngate"], pmos.tracks["ngate"]])
-    riser(cell, 63.6, 4.0, tg_p.gate_tracks["pgate"], [tg_p.gate_tracks["pgate"]])
-    jumper(cell, 4.0, 36.6, 63.6)
+    riser(cell, 21.4, nmos.tracks["pgate"], pmos.tracks["pgate"], [nmos.tracks["pgate"], pmos.tracks["pgate"]])
 
     ports = {"a": ("Metal2", width - 0.3, tg_p.tracks["a"]), "b": ("Metal2", width - 0.3, tg_p.tracks["b"]),
-             "vss": ("Metal2", 0.3, nmos.tracks["vss"]), "vdd": ("Metal2", 0.3, rail + 1.0)}
-    for net in ("en", "vddd", "vcasn"):
-        ports[net] = ("Metal2", 0.3, nmos.gate_tracks[net])
-    ports["vcasp"] = ("Metal2", 0.3, pmos.gate_tracks["vcasp"])
+             "vss": ("Metal2", 0.3, nmos.tracks["vss"]), "vdd": ("Metal2", 0.3, rail + 1.0),
+             "en": ("Metal2", 0.3, nmos.gate_tracks["en"]), "por": ("Metal2", 0.3, nmos.gate_tracks["por"]),
+             "vddd": ("Metal2", 0.3, enable.tracks["vddd"]), "vdrv": ("Metal2", 0.3, pmos.tracks["vdrv"])}
     return cell, (width, height), ports
 
 
@@ -636,7 +587,7 @@ def core():
     place(top, small, reset_x, reset_y)
 
     # SUMMING NODE
-    # Each transfer switch reaches the hub over 5.5 um across and 29 um along the channel, the middle one
+    # Each transfer switch reaches the hub over 5.5 um across and 33 um along the channel, the middle one
     # by a jog, so that the three arms are equal. The reset switch joins on the link to inm.
     strap = 0.5
     hub_x, jog_x, reset_lane = right + 5.5, right + 2.5, right + 7.0
@@ -654,17 +605,19 @@ def core():
     wire(top, "Metal2", reset_lane, reset_a, reset_lane, hub_y, strap)
 
     # SUPPLIES TO THE OP-AMP
-    # vdd crosses above the top arm and vss below the reset arm, so that neither runs beside the summing node.
-    vdd_y = rows["sel1"] + large_ports["vdd"][2]
-    rect(top, "Metal2", right, vdd_y - 1.0, 2.0, vdd_y + 1.0)
-    rect(top, "Metal2", 0.5, pins["vdd"][2] - 1.0, 2.0, vdd_y + 1.0)
+    # vdd climbs from the top switch's rail to cross above the column, and vss crosses below the reset arm, so
+    # that neither runs beside the summing node.
+    vdd_y, feed_y = rows["sel1"] + large_ports["vdd"][2], rows["sel1"] + large_height + 1.5
+    rect(top, "Metal2", right, vdd_y - 1.0, right + 2.0, feed_y + 1.0)
+    rect(top, "Metal2", right, feed_y - 1.0, 2.0, feed_y + 1.0)
+    rect(top, "Metal2", 0.5, pins["vdd"][2] - 1.0, 2.0, feed_y + 1.0)
     vss_y = reset_y + small_ports["vss"][2]
     rect(top, "Metal2", right, vss_y - 0.25, 3.0, vss_y + 0.25)
     rect(top, "Metal2", 2.0, vss_y - 0.25, 3.0, pins["vss"][2])
 
-    # SHARED BIAS AND SUPPLY TRUNKS
+    # SHARED SUPPLY AND POWER-ON TRUNKS
     # Every trunk runs the height of the column, so that each input and select crosses the same ones.
-    trunks = {"vcasp": (left - 1.0, 0.5), "vcasn": (left - 2.0, 0.5), "vddd": (left - 3.0, 0.5),
+    trunks = {"vdrv": (left - 1.0, 0.5), "por": (left - 2.0, 0.5), "vddd": (left - 3.0, 0.5),
               "vdd": (left - 4.5, 1.0), "vss": (left - 6.0, 1.0)}
     edge, bottom, top_y = left - 7.5, reset_y, rows["sel1"] + large_height
     cells = [(left, y, large_ports) for y in rows.values()] + [(reset_x, reset_y, small_ports)]
@@ -674,7 +627,7 @@ def core():
             tap_y, height = y + ports[net][2], 2.0 if net == "vdd" else 0.5
             rect(top, "Metal2", x - trunk_width / 2, tap_y - height / 2, cell_x, tap_y + height / 2)
             via(top, 2, x, tap_y)
-    for index, net in enumerate(("vcasp", "vcasn", "vddd")):
+    for index, net in enumerate(("vdrv", "por", "vddd")):
         label(top, "Metal3", trunks[net][0], bottom + 0.3 + 2.0 * index, net)
 
     # INPUTS AND SELECTS TO THE LEFT EDGE

@@ -1,65 +1,29 @@
-.subckt cvc_switch_l a b en vdd vddd vss vcasp vcasn
+.subckt cvc_switch_l a b en vdd vddd vss vdrv por
 
 * ENABLE INVERTER
-XM1 en_n en vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; narrow, so en_n falls gently and XM14 lets go of ngate without pulling it below ground
-XM2 en_n en vddd vddd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; turns on XM4 and XM14 in about 1 ns at 1.08 V
+XM1 en_n en vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2 en_n en vddd vddd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; turns on XM4 in about 1 ns at 1.08 V
 
 * LEVEL SHIFTER
-* The latch runs between VDD and vcasp plus a threshold, and the cascodes keep
-* every gate, drain and source within 0.75 VDD of each other.
-XM3 close_foot en vss vss sg13_hv_nmos w=12u l=0.6u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; about twice the pull of XM9 at 1.08 V, slow, cold
-XM4 open_foot en_n vss vss sg13_hv_nmos w=12u l=0.6u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; as XM3
-XM5 close_mid vcasn close_foot vss sg13_hv_nmos w=12u l=0.6u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; carries the leg current of XM3
-XM6 open_mid vcasn open_foot vss sg13_hv_nmos w=12u l=0.6u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; as XM5
-XM7 close_mid vcasp close_n vdd sg13_hv_pmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; well on VDD, see below
-XM8 open_mid vcasp open_n vdd sg13_hv_pmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; as XM7
-XM9 close_n open_n vdd vdd sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; a quarter of the leg, strong enough to lift close_mid
-XM10 open_n close_n vdd vdd sg13_hv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; as XM9
-
-* XM7 and XM8 sit in the VDD well. In wells of their own, tied to close_n and
-* open_n, their drain junctions came forward whenever a latch node fell below
-* its cascode's drain, and the channel's power-up and every operating point with
-* more than a few switches stopped in ngspice (NaN, then 'timestep too small').
-* The body effect raises the low side of the latch and slows the slow corner.
-
-* NGATE DRIVER
-XM11 ngate_high close_n vdd vdd sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 0.3 pF of XM26 gate in about 3 ns at tt
-XM12 ngate vcasp ngate_high vdd sg13_hv_pmos w=6u l=0.5u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; as XM11
-XM13 ngate vcasn ngate_low vss sg13_hv_nmos w=6u l=0.6u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; gate at vcasn, so half the width of XM14
-XM14 ngate_low en_n vss vss sg13_hv_nmos w=12u l=0.6u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; 0.3 pF in about 3 ns at tt
-
-* PGATE DRIVER
-XM15 pgate_high open_n vdd vdd sg13_hv_pmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; 0.65 pF of XM27 gate in about 3 ns at tt
-XM16 pgate vcasp pgate_high vdd sg13_hv_pmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; as XM15
-XM17 pgate vcasn pgate_low vss sg13_hv_nmos w=12u l=0.6u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; gate at vcasn, so half the width of XM18
-XM18 pgate_low en vss vss sg13_hv_nmos w=24u l=0.6u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u ; 0.65 pF in about 2 ns at tt
-
-* The pull-downs follow en and en_n at once, while the pull-ups wait for the
-* latch, so both conduct for 3 to 7 ns after each edge (overlap_l_ns).
-
-* KEEPERS
-* Without them the low side of the latch is held only by leakage and sinks
-* toward ground, which puts nearly VDD across XM9 to XM11 or XM15.
-XM19 close_n vcasn vdd vdd sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1 to 43 nA, holds close_n near vcasp plus a threshold
-XM20 open_n vcasn vdd vdd sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as XM19
+* Every device from here on runs between vss and vdrv (0.83 to 0.87 VDD), so none holds more than 3.3 V. The
+* pull-downs see only VDDD on their gates, so the loads are narrow enough to lose to them at slow and cold.
+XM3 close_n en vss vss sg13_hv_nmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XM4 open_n en_n vss vss sg13_hv_nmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XM5 close_n open_n vdrv vdrv sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small gate, so open_n couples little into close_n
+XM6 open_n close_n vdrv vdrv sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * POWER-ON CLEAR
-* While VDDD is below 0.4 to 0.6 V, XM21 is off and por stands at 1.6 to 1.9 V,
-* which opens the latch through XM24 and pulls ngate down through XM25. XM22
-* holds por up for as long as VDDD stays down, and XC1 only lifts it during a
-* fast VDD ramp, ahead of XM22. Once por has fallen, the latch keeps the open
-* state until en_n is high enough to hold it.
-XM21 por vddd vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; outpulls XM22 from 0.4 to 0.6 V of VDDD
-XM22 por vcasn vdd vdd sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1 nA slow, 14 nA tt, 43 nA fast while VDDD is up
-XM23 vss vcasp por vdd sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; clamps por near vcasp plus a threshold, under the rating of XM24 and XM25
-XM24 open_foot por vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; outpulls XM10 on 1.6 V of gate
-XM25 ngate_low por vss vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds ngate against XM12 leakage
-XC1 por vdd cap_cmim w=5u l=5u ; 38 fF, more than the rest of por
+* por stands at vdrv while VDDD is down, and holds the latch open.
+XM7 open_n por vss vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* DRIVERS
+XM8 ngate close_n vdrv vdrv sg13_hv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 0.3 pF of XM12 gate in about 3 ns
+XM9 ngate close_n vss vss sg13_hv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; its gate also holds close_n when the opening edges kick it below vss
+XM10 pgate open_n vdrv vdrv sg13_hv_pmos w=12u l=0.5u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; 0.65 pF of XM13 gate in about 3 ns
+XM11 pgate open_n vss vss sg13_hv_nmos w=6u l=0.6u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
 * TRANSMISSION GATE
-* At 3.6 V with a or b at 0.3 V or 3.3 V, ngate and pgate overshoot the rails
-* briefly at each edge. The switch bench at the fast corner (instance xle) gives
-* XM26 3.32 V and XM27 3.30 V at most, above 3.305 V for 0.8 ns at the longest.
-XM26 a ngate b vss sg13_hv_nmos w=80u l=0.6u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; R_on 74 ohm at slow with XM27, peak near 1.8 V
-XM27 a pgate b vdd sg13_hv_pmos w=220u l=0.5u ng=22 as=44.8p ad=41.8p ps=248.96u pd=228.36u ; carries the upper half of the range
+* b, the summing side, takes the outer strips.
+XM12 a ngate b vss sg13_hv_nmos w=80u l=0.6u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
+XM13 a pgate b vdd sg13_hv_pmos w=220u l=0.5u ng=10 as=48.4p ad=41.8p ps=268.4u pd=223.8u ; carries the upper half of the range
 .ends cvc_switch_l
