@@ -64,19 +64,19 @@ Vprobe out fb dc 0 ac 1
 Iprobe 0 out dc 0 ac 0
 
 * CASCODE BIAS
-Xgates vdrv por vddd vdd 0 cvc_gatesupply
+Xgates vdrv por ready vddd vdd 0 cvc_gatesupply
 
 * SHIELD SWITCH
 Renable vddd enable_in 1k
 Xdriver enable enable_in vddd 0 sg13g2_buf_1
-Xswitch out shield enable vdd vddd 0 vdrv por cvc_switch_l
+Xswitch out shield enable vdd vddd 0 vdrv por ready cvc_switch_l
 
 * OTHER LEVEL
 * The second shield switch is open, and only its junctions load the bus.
 Vother other_level 0 {(level < 0.3 ? 0.45 : 0.2)*vdd}
 Rhold_enable 0 hold_in 1k
 Xhold_driver hold hold_in vddd 0 sg13g2_buf_1
-Xhold other_level shield hold vdd vddd 0 vdrv por cvc_switch_l
+Xhold other_level shield hold vdd vddd 0 vdrv por ready cvc_switch_l
 
 * LEAD
 .if (cload > 0)
@@ -94,8 +94,8 @@ Xpad2 r2 vdd 0 cvc_padload
 Rpark_enable vddd park_in 1k
 Xpark1_driver park1 park_in vddd 0 sg13g2_buf_1
 Xpark2_driver park2 park_in vddd 0 sg13g2_buf_1
-Xpark1 r1 shield park1 vdd vddd 0 vdrv por cvc_switch_s
-Xpark2 r2 shield park2 vdd vddd 0 vdrv por cvc_switch_s
+Xpark1 r1 shield park1 vdd vddd 0 vdrv por ready cvc_switch_s
+Xpark2 r2 shield park2 vdd vddd 0 vdrv por ready cvc_switch_s
 
 * ANALYSIS
 .save v(out) v(fb) i(Vprobe)

@@ -60,13 +60,13 @@ XCF in 0 cap_cmim w=115.5u l=115.5u
 XDUT in out out vbuf vdd 0 cvc_levelbuf
 
 * CASCODE BIAS
-Xgates vdrv por vddd vdd 0 cvc_gatesupply
+Xgates vdrv por ready vddd vdd 0 cvc_gatesupply
 
 * SHIELD SWITCH
 Vstep_enable step_src 0 PWL(0 0 5u 0 5.001u {vddd})
 Rstep_enable step_src step_in 1k
 Xstep_driver step step_in vddd 0 sg13g2_buf_1
-Xswitch out shield step vdd vddd 0 vdrv por cvc_switch_l
+Xswitch out shield step vdd vddd 0 vdrv por ready cvc_switch_l
 
 * OTHER LEVEL
 * The second shield switch holds the bus at the other level and opens one 100 ns clock before the step, as the
@@ -75,7 +75,7 @@ Vother other_level 0 {other*vdd}
 Vhold_enable hold_src 0 PWL(0 {vddd} 4.9u {vddd} 4.901u 0)
 Rhold_enable hold_src hold_in 1k
 Xhold_driver hold hold_in vddd 0 sg13g2_buf_1
-Xhold other_level shield hold vdd vddd 0 vdrv por cvc_switch_l
+Xhold other_level shield hold vdd vddd 0 vdrv por ready cvc_switch_l
 
 * LOAD
 * Cbus is sized for the same charge at every supply, and the circuit's own load below adds to it.
@@ -92,8 +92,8 @@ Xpad2 r2 vdd 0 cvc_padload
 Rpark_enable vddd park_in 1k
 Xpark1_driver park1 park_in vddd 0 sg13g2_buf_1
 Xpark2_driver park2 park_in vddd 0 sg13g2_buf_1
-Xpark1 r1 shield park1 vdd vddd 0 vdrv por cvc_switch_s
-Xpark2 r2 shield park2 vdd vddd 0 vdrv por cvc_switch_s
+Xpark1 r1 shield park1 vdd vddd 0 vdrv por ready cvc_switch_s
+Xpark2 r2 shield park2 vdd vddd 0 vdrv por ready cvc_switch_s
 
 * ANALYSIS
 .save v(out)

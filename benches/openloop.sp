@@ -27,8 +27,8 @@ Cbias vdd ibias 3p
 * every switch sit on inm, so that a latch that settles closed during the operating point search cannot
 * break the servo loop, while their junctions still load the summing node as in the channel.
 Xbias ibias vbn vbp vcn vcp vbuf vdd 0 cvc_bias
-Xgates vdrv por vddd vdd 0 cvc_gatesupply
-Xcore inp inm out inm inm inm inm open open open open vbn vbp vcn vcp vdrv por vdd_amp vddd 0 cvc_core
+Xgates vdrv por ready vddd vdd 0 cvc_gatesupply
+Xcore inp inm out inm inm inm inm open open open open vbn vbp vcn vcp vdrv por ready vdd_amp vddd 0 cvc_core
 Ropen_source 0 open_in 1k
 Xopen open open_in vddd 0 sg13g2_buf_1
 

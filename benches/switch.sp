@@ -25,7 +25,7 @@ Vground ground 0 0
 * Every switch on VDD shares one gate supply, as in the channel, so the drive
 * kicks of all of them add up on vdrv.
 Vbias vdd vdd_bias 0
-Xgates vdrv por vddd vdd_bias 0 cvc_gatesupply
+Xgates vdrv por ready vddd vdd_bias 0 cvc_gatesupply
 Vdrive_l vdrv vdrv_l 0
 Vdrive_s vdrv vdrv_s 0
 
@@ -37,8 +37,8 @@ Xbuffer_l en_l enable vddd 0 sg13g2_buf_1
 Xbuffer_s en_s enable vddd 0 sg13g2_buf_1
 
 * DUT
-Xl a_l b_l en_l vdd_l vddd_l 0 vdrv_l por cvc_switch_l
-Xs a_s b_s en_s vdd_s vddd_s 0 vdrv_s por cvc_switch_s
+Xl a_l b_l en_l vdd_l vddd_l 0 vdrv_l por ready cvc_switch_l
+Xs a_s b_s en_s vdd_s vddd_s 0 vdrv_s por ready cvc_switch_s
 
 * LOAD
 * The level buffer output is modelled as 100 ohm, and b carries the charge
@@ -62,8 +62,8 @@ Vnear near 0 PWL(0 0.3 2u 0.3 2.1u {vdd-0.3})
 Vfar far 0 PWL(0 {vdd-0.3} 2u {vdd-0.3} 2.1u 0.3)
 Xbuffer_le en_le enable vddd 0 sg13g2_buf_1
 Xbuffer_se en_se enable vddd 0 sg13g2_buf_1
-Xle a_le b_le en_le vdd vddd 0 vdrv por cvc_switch_l
-Xse a_se b_se en_se vdd vddd 0 vdrv por cvc_switch_s
+Xle a_le b_le en_le vdd vddd 0 vdrv por ready cvc_switch_l
+Xse a_se b_se en_se vdd vddd 0 vdrv por ready cvc_switch_s
 Rnear_l near a_le 100
 Rnear_s near a_se 100
 Rfar_l far b_le 10k
@@ -75,11 +75,11 @@ Cfar_s b_se 0 8p
 * VDD is up and VDDD is held at 0, with 1 V between the terminals. These two
 * have a gate supply of their own, whose por stays up because VDDD is down.
 Vlogic_0 vddd_0 0 0
-Xgates_0 vdrv_0 por_0 vddd_0 vdd 0 cvc_gatesupply
+Xgates_0 vdrv_0 por_0 ready_0 vddd_0 vdd 0 cvc_gatesupply
 Xbuffer_l0 en_l0 ground vddd_0 0 sg13g2_buf_1
 Xbuffer_s0 en_s0 ground vddd_0 0 sg13g2_buf_1
-Xl0 a_l0 b_l0 en_l0 vdd vddd_0 0 vdrv_0 por_0 cvc_switch_l
-Xs0 a_s0 b_s0 en_s0 vdd vddd_0 0 vdrv_0 por_0 cvc_switch_s
+Xl0 a_l0 b_l0 en_l0 vdd vddd_0 0 vdrv_0 por_0 ready_0 cvc_switch_l
+Xs0 a_s0 b_s0 en_s0 vdd vddd_0 0 vdrv_0 por_0 ready_0 cvc_switch_s
 Vhigh_l0 a_l0 0 {0.2*vdd + 1}
 Vhigh_s0 a_s0 0 {0.2*vdd + 1}
 Vlow_l0 b_l0 0 {0.2*vdd}
@@ -89,8 +89,8 @@ Vlow_s0 b_s0 0 {0.2*vdd}
 * Both ends are held by sources 10 mV apart and swept together.
 Xbuffer_rl en_rl vddd vddd 0 sg13g2_buf_1
 Xbuffer_rs en_rs vddd vddd 0 sg13g2_buf_1
-Xrl a_rl b_rl en_rl vdd vddd 0 vdrv por cvc_switch_l
-Xrs a_rs b_rs en_rs vdd vddd 0 vdrv por cvc_switch_s
+Xrl a_rl b_rl en_rl vdd vddd 0 vdrv por ready cvc_switch_l
+Xrs a_rs b_rs en_rs vdd vddd 0 vdrv por ready cvc_switch_s
 Vcommon common 0 1.5
 Vron_l common a_rl 0
 Vron_s common a_rs 0
@@ -109,8 +109,8 @@ Vsupply_1 vdd_1 0 PWL(0 0 1u 0 {1u+ramp} {vdd})
 Vlogic_1 vddd_1 0 PWL(0 0 {1u+lead} 0 {1u+lead+ramp} {vddd})
 Vsupply_2 vdd_2 0 PWL(0 0 {1u+lead} 0 {1u+lead+ramp} {vdd})
 Vlogic_2 vddd_2 0 PWL(0 0 1u 0 {1u+ramp} {vddd})
-Xgates_1 vdrv_1 por_1 vddd_1 vdd_1 0 cvc_gatesupply
-Xgates_2 vdrv_2 por_2 vddd_2 vdd_2 0 cvc_gatesupply
+Xgates_1 vdrv_1 por_1 ready_1 vddd_1 vdd_1 0 cvc_gatesupply
+Xgates_2 vdrv_2 por_2 ready_2 vddd_2 vdd_2 0 cvc_gatesupply
 Vlate late_src 0 PWL(0 0 45u 0 45.001u {vddd})
 Rlate late_src late 100
 Xbuffer_l1 en_l1 late vddd_1 0 sg13g2_buf_1
@@ -127,10 +127,10 @@ Vidle_logic_1 vddd_1 vddd_dut_1 0
 Vidle_logic_2 vddd_2 vddd_dut_2 0
 Vidle_drive_1 vdrv_1 vdrv_dut_1 0
 Vidle_drive_2 vdrv_2 vdrv_dut_2 0
-Xl1 a_l1 b_l1 en_l1 vdd_dut_1 vddd_dut_1 0 vdrv_dut_1 por_1 cvc_switch_l
-Xs1 a_s1 b_s1 en_s1 vdd_dut_1 vddd_dut_1 0 vdrv_dut_1 por_1 cvc_switch_s
-Xl2 a_l2 b_l2 en_l2 vdd_dut_2 vddd_dut_2 0 vdrv_dut_2 por_2 cvc_switch_l
-Xs2 a_s2 b_s2 en_s2 vdd_dut_2 vddd_dut_2 0 vdrv_dut_2 por_2 cvc_switch_s
+Xl1 a_l1 b_l1 en_l1 vdd_dut_1 vddd_dut_1 0 vdrv_dut_1 por_1 ready_1 cvc_switch_l
+Xs1 a_s1 b_s1 en_s1 vdd_dut_1 vddd_dut_1 0 vdrv_dut_1 por_1 ready_1 cvc_switch_s
+Xl2 a_l2 b_l2 en_l2 vdd_dut_2 vddd_dut_2 0 vdrv_dut_2 por_2 ready_2 cvc_switch_l
+Xs2 a_s2 b_s2 en_s2 vdd_dut_2 vddd_dut_2 0 vdrv_dut_2 por_2 ready_2 cvc_switch_s
 Vfeed_l1 high_1 a_l1 0
 Vfeed_s1 high_1 a_s1 0
 Vfeed_l2 high_2 a_l2 0
@@ -194,8 +194,10 @@ set stressed = ( l le l0 l1 l2 s se s0 s1 s2 )
 set logic = ( vddd_l vddd vddd_0 vddd_dut_1 vddd_dut_2 vddd_s vddd vddd_0 vddd_dut_1 vddd_dut_2 )
 set drives = ( vdrv_l vdrv vdrv_0 vdrv_dut_1 vdrv_dut_2 vdrv_s vdrv vdrv_0 vdrv_dut_1 vdrv_dut_2 )
 set resets = ( por por por_0 por_1 por_2 por por por_0 por_1 por_2 )
-set inner = ( en_n close_n open_n ngate pgate )
+set readies = ( ready ready ready_0 ready_1 ready_2 ready ready ready_0 ready_1 ready_2 )
+set inner = ( en_n close_foot close_n open_n ngate pgate )
 save v(vdd) v(vddd) v(vddd_0) v(ground) v(vdrv) v(por) v(vdrv_0) v(por_0) v(vdrv_1) v(por_1) v(vdrv_2) v(por_2)
++ v(ready) v(ready_0) v(ready_1) v(ready_2)
 + v(vdd_dut_1) v(vddd_dut_1) v(vdrv_dut_1) v(vdd_dut_2) v(vddd_dut_2) v(vdrv_dut_2)
 + v(vdd_l) v(vddd_l) v(vdrv_l) v(vdd_s) v(vddd_s) v(vdrv_s)
 + i(Vsupply_l) i(Vlogic_l) i(Vdrive_l) i(Vsupply_s) i(Vlogic_s) i(Vdrive_s)
@@ -374,12 +376,12 @@ let over_l = 0
 let over_s = 0
 set over_l_worst = none
 set over_s_worst = none
-let stress_vgs_l = vector(13)*0
-let stress_vgd_l = vector(13)*0
-let stress_vds_l = vector(13)*0
-let stress_vgs_s = vector(13)*0
-let stress_vgd_s = vector(13)*0
-let stress_vds_s = vector(13)*0
+let stress_vgs_l = vector(14)*0
+let stress_vgd_l = vector(14)*0
+let stress_vds_l = vector(14)*0
+let stress_vgs_s = vector(14)*0
+let stress_vgd_s = vector(14)*0
+let stress_vds_s = vector(14)*0
 let vgs_max = 0
 let vgd_max = 0
 let vds_max = 0
@@ -392,16 +394,18 @@ foreach cell $stressed
   set lv = $logic[$&instance]
   set dr = $drives[$&instance]
   set pr = $resets[$&instance]
+  set rd = $readies[$&instance]
   set table = ( xm1 {$x}.en_n en_{$cell} ground xm2 {$x}.en_n en_{$cell} $lv
-  + xm3 {$x}.close_n en_{$cell} ground xm4 {$x}.open_n {$x}.en_n ground
+  + xm3 {$x}.close_foot en_{$cell} ground xm4 {$x}.open_n {$x}.en_n ground
   + xm5 {$x}.close_n {$x}.open_n $dr xm6 {$x}.open_n {$x}.close_n $dr
   + xm7 {$x}.open_n $pr ground
   + xm8 {$x}.ngate {$x}.close_n $dr xm9 {$x}.ngate {$x}.close_n ground
   + xm10 {$x}.pgate {$x}.open_n $dr xm11 {$x}.pgate {$x}.open_n ground
-  + xm12 a_{$cell} {$x}.ngate b_{$cell} xm13 a_{$cell} {$x}.pgate b_{$cell} )
+  + xm12 a_{$cell} {$x}.ngate b_{$cell} xm13 a_{$cell} {$x}.pgate b_{$cell}
+  + xm14 {$x}.close_n $rd {$x}.close_foot )
   let device = 0
   let word = 1
-  repeat 13
+  repeat 14
     let drain = word + 1
     let gate = word + 2
     let source = word + 3
@@ -448,7 +452,7 @@ foreach cell $stressed
 end
 let device = 0
 let number = 1
-repeat 13
+repeat 14
   let value = stress_vgs_l[device]
   echo "vgs_l_xm{$&number}_v = $&value"
   let value = stress_vgd_l[device]

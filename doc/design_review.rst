@@ -145,10 +145,11 @@ benches. These cases came out of it.
        about twenty at any moment, above the 3.3 V that the kit's process specification gives for the
        sg13_hv devices (sections 2.4 and 2.5).
      - serious
-     - The level shifter's latch runs between VDD and vcasp plus a threshold behind NMOS and PMOS cascodes,
-       and the gate drivers are stacks of two, so that no device sees more than about 0.75 VDD. A divider of
-       its own (cvc_casbias) sets vcasp at VDD/4 and vcasn at 3 VDD/4. The transmission gate itself sees VDD
-       less the signal, at most 3.3 V over the signal range used.
+     - First fix, replaced: cascoded latches and stacked drivers between VDD and a VDD/4 bias, 27 devices a
+       switch (see D1). The fix that stands: every latch and driver runs between vss and a shared rail, vdrv,
+       of VDD - (VDD - abs(V_GS))/5 (cvc_gatesupply: 2.58 V at the slow corner, 3.07 V at the fast corner), so
+       none can hold more than vdrv. The transmission gates' gates swing 0 to vdrv, and their terminals stay
+       inside the signal range (0.2 VDD to 2.2 V).
      - ``make stress``: every device of a channel run at the fast corner (3.6 V, 30 pF) against its rating.
        Largest abs(V_GS) 3.235 V over 708 sg13_hv devices, 1.325 V over the 40 sg13_lv devices of the kit's
        buffers (rating 1.65 V, sections 2.1 and 2.2). Largest abs(V_GD) 3.315 V, on the clamp switch's PMOS at an
@@ -219,3 +220,75 @@ benches. These cases came out of it.
      - ``make linearity`` (fast, 5 to 30 pF): largest deviation from the line through 5 and 30 pF is 5.4e-6 of
        the span, a hundredth of the specification's 5e-4, and err_pf is at most 0.00135 pF. The plan's 2e-5
        stays missed at fast, and the clamp kick row is off the pending list.
+
+Review of the gate drive
+------------------------
+
+The cascoded switch cells of G1 held 27 transistors each and tripled the cost of a channel run, so the gate
+drive was rebuilt and read again: a shared rail, vdrv, made by cvc_gatesupply, and switch cells of 14 plain CMOS
+transistors between vss and vdrv, with the shared power-on clear (por, and its inverse ready) in the same cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - D1
+     - CPU time. A fast-mode channel run at tt took 686 CPU seconds and CI 369 CPU minutes, against 3 minutes
+       and 90. The extraction splits every finger, and the drawn core alone held 416 devices.
+     - serious
+     - 14-device cells on vdrv, and the transmission gates drawn with 4 and 10 fingers of 20 and 22 um in
+       place of 8 and 22 of 10 um. The drawn core holds 211 devices. The channel deck factors with KLU.
+     - README, CPU time: 347 s for the fast run and 611 s for the slow one at tt. The fast run still misses 3
+       minutes and is on the pending list.
+   * - D2
+     - The transmission gates' PMOS gates rise only to vdrv, not VDD, so a PMOS is off only while both its
+       terminals stay under vdrv plus a threshold.
+     - serious
+     - In use the highest switched node is out at the reset switch, at most 2.2 V (the gain row's range), and
+       vdrv is at least 2.58 V. During a supply ramp vdrv trails VDD through XR8 and XC2, and with por already
+       low the summing node, near VDD, turned the transfer and reset PMOS on for 61 ns (doc/failures.rst). XC3
+       lifts por with the ramp, so every latch is held open until VDDD can drive the enables.
+     - overlap_ns in every channel run of CI: 0. ``make powerup``: both supply orders at tt, slow and fast.
+   * - D3
+     - vdrv droops at each switching edge, and a closed switch's NMOS gate droops with it, which couples
+       charge into the node it connects.
+     - margin
+     - XC2 (20 pF) holds the droop, XR8 restores it with a time constant of 0.33 us, and XM2 sinks any kick
+       above the level. The droop is the same in every step of every signal, so it cancels in the reading, and
+       it has settled long before the strobe at 3.2 us.
+     - ``make switch``: vdrv_kick_mv 180 (tt), 129 (slow), 253 (fast). read_err and read_tt in CI.
+   * - D4
+     - Each latch's low side is kicked under vss at every opening edge, which adds to the gate voltage of the
+       PMOS whose gates it drives.
+     - serious
+     - Smaller latch loads, a larger XM9 whose gate holds close_n, and vdrv at VDD - (VDD - abs(V_GS))/5
+       (doc/failures.rst).
+     - ``make switch`` at fast: every device within 3.3 V except the transmission gate NMOS of the instance
+       whose terminals sit at 0.3 V and 3.3 V, outside the range in use (3.36 V for 1.1 ns at most).
+       ``make stress`` on the channel: STRESS_RESULT.
+   * - D5
+     - On resistance rises with the lower gate drive at the slow corner.
+     - margin
+     - None needed: the largest time constant is the reset switch on C_f (3.5 kohm and 50 pF, 0.17 us) in a
+       1.7 us reset, and in the stretch case the shield switch on 1.5 nF (0.2 kohm, 0.3 us) in a 20 us step.
+     - ``make switch`` at slow: 202 ohm (large) and 3.48 kohm (small), against 74 ohm and 1.3 kohm before.
+       read_err at slow and the stretch row in CI.
+   * - D6
+     - The power-on clear must hold every switch open with VDD up and VDDD down, for as long as that lasts.
+     - serious
+     - por is pulled to vdrv by a real current (XM4, about 3 uA), not a leakage, and XM3, five times stronger at
+       1.08 V, slow and cold, pulls it down once VDDD is up. In each switch XM7 holds open_n, and so the gate,
+       open.
+     - ``make power-on``: POWER_ON_RESULT.
+   * - D7
+     - VDDD coming up behind VDD. The sequencer's reset state closes exc_l, rst and the parks as soon as its
+       output cells have a supply, while por still holds every latch open.
+     - serious
+     - The enables reach each latch only through XM14, whose gate is ready, the inverse of por with its
+       threshold near 0.7 V, so a latch is never pulled both ways (doc/failures.rst).
+     - ``make powerup`` with VDD 20 us ahead: POWERUP_RESULT.

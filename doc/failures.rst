@@ -78,7 +78,7 @@ Gate-stress switch cells tripled the cost of a channel run
   on an otherwise idle machine, and CI 369 CPU minutes. Of each run's cost about 80 % was the evaluation of the
   devices and most of the time points sat in the first 10 ns after each switching edge, where the chain of
   latch, cascodes and drivers moved. The cells were rebuilt around a shared rail, vdrv, a little under 0.9 VDD
-  (cvc_gatesupply). Every latch and driver now runs between vss and vdrv as plain CMOS, 13 transistors a switch,
+  (cvc_gatesupply). Every latch and driver now runs between vss and vdrv as plain CMOS, 14 transistors a switch,
   and the transmission gates have fewer and wider fingers (20 and 22 um), so the drawn core holds 207.
 
 Switches conducting together during the supply ramp
@@ -87,6 +87,14 @@ Switches conducting together during the supply ramp
   latches were undecided and the PMOS gates sat at vdrv, 0.45 V under VDD, so the summing node, near VDD, turned
   the transfer and reset PMOS on. Halving the pull-up of vdrv and a stronger por load did not clear it. A 0.5 pF
   capacitor from por to VDD lifts por with the ramp, before any device can hold it, and overlap_ns is 0 again.
+
+Switches conducting together as VDDD came up behind VDD
+  With VDD 20 us ahead of VDDD (``make powerup``), pairs conducted together for 0.2 to 0.36 us at every corner
+  as VDDD passed 0.7 V. The sequencer's reset state (exc_l, rst and the parks closed) reached the switches while
+  por still held their latches open, so each of those latches was pulled both ways and drew about 30 uA from
+  vdrv. vdrv fell from 2.7 to 1.9 V, and the PMOS gates with it, under the summing node at 2.8 V. A new net,
+  ready, the inverse of por with its threshold near 0.7 V, now gates each latch's close pull-down (XM14 in
+  series with XM3), so the enables act only once por has let go. XM14 also keeps the en edge off close_n.
 
 Latch low side kicked below vss at each opening edge
   When en falls, XM3 lets go of close_n, and open_n then falls by vdrv within half a nanosecond and couples

@@ -393,21 +393,23 @@ def switch_frame(cell, width, height, rail, enable, control, gate):
 def switch_large():
     """Draws cvc_switch_l; returns the cell, its outline and its ports as {net: (metal, x, y)}, unlabelled."""
     cell = layout.create_cell("cvc_switch_l")
-    width, height, rail = 41.8, 32.5, 29.25
+    width, height, rail = 43.8, 32.5, 29.25
     n_x, n_y, enable_x, p_x, p_y = 2.5, 10.0, 4.5, 13.0, 16.0
-    tg_n_x, tg_p_x, tg_y = 23.5, 29.0, 4.5
+    tg_n_x, tg_p_x, tg_y = 25.5, 31.0, 4.5
 
     # CONTROL NMOS
     nmos = Row("cvc_switch_l_nmos", "nmosHV", [
         (1, 0.45, "vss en en_n"),  # XM1
         (1, 0.6, "vss por open_n"),  # XM7
         (5, 0.6, "vss en_n open_n en_n vss"),  # XM4
-        (5, 0.6, "vss en close_n en vss"),  # XM3
+        (5, 0.6, "close_n ready close_foot en vss en close_foot ready close_n"),  # XM3 inside XM14
         (6, 1, "vss close_n ngate close_n vss"),  # XM9
         (3, 0.6, "vss open_n pgate open_n vss"),  # XM11
-    ], [["en_n", "open_n", "close_n", "ngate", "pgate"], ["vss"]], [["en", "close_n", "open_n"], ["por", "en_n"]],
+    ], [["en_n", "open_n", "close_n", "ngate", "pgate"], ["close_foot"], ["vss"]],
+        [["en", "close_n", "open_n"], ["por", "en_n", "ready"]],
         reach=shifted({"vss": (0, None), "en": (0, None), "por": (0, None), "en_n": (None, 4.8),
-                       "ngate": (None, 18.2), "pgate": (None, tg_p_x + 1.0)}, n_x), gap=1.5
+                       "gate close_n": (15.9, None), "gate open_n": (21.4, None), "ngate": (17.2, None),
+                       "pgate": (20.4, tg_p_x + 1.0)}, n_x), gap=1.5
     ).at(cell, n_x, n_y, mirror=True)
 
     # ENABLE INVERTER PMOS
@@ -428,7 +430,7 @@ def switch_large():
     # b, the summing side, takes the outer strips. The NMOS stands 2 um higher, so that both rows share their
     # a and b tracks, and the PMOS gate track is the pgate bus of the control row.
     tg_n = Row("cvc_switch_l_tg_n", "nmosHV", [(20, 0.6, alternate("b", "ngate", "a", 4))], [["b"], ["a"]],
-               [["ngate"]], reach=shifted({"ngate": (17.2, None), "a": (23.0, None), "b": (None, tg_p_x + 0.5)}, tg_n_x)
+               [["ngate"]], reach=shifted({"ngate": (17.2, None), "a": (25.0, None), "b": (None, tg_p_x + 0.5)}, tg_n_x)
                ).at(cell, tg_n_x, tg_y + 2.0)
     tg_p = Row("cvc_switch_l_tg_p", "pmosHV", [(22, 0.5, alternate("b", "pgate", "a", 10))], [["b"], ["a"]],
                [["pgate"]], reach=shifted({"a": (tg_n_x + 3.0, None), "b": (None, width)}, tg_p_x)
@@ -462,42 +464,50 @@ def switch_large():
     riser(cell, 21.9, nmos.gate_tracks["open_n"], pmos.gate_tracks["open_n"],
           [nmos.gate_tracks["open_n"], pmos.gate_tracks["open_n"]])
 
+    # READY
+    # ready reaches the left edge on a lane under the PMOS gates, because por holds the gate track there.
+    ready_y = p_y - 0.5
+    rect(cell, "Metal2", 0, ready_y - 0.25, 14.35, ready_y + 0.25)
+    riser(cell, 14.2, nmos.gate_tracks["ready"], ready_y, [nmos.gate_tracks["ready"], ready_y])
+
     # DRIVERS
     riser(cell, 17.7, nmos.tracks["ngate"], pmos.tracks["ngate"],
           [nmos.tracks["ngate"], tg_n.gate_tracks["ngate"], pmos.tracks["ngate"]])
     riser(cell, 20.9, nmos.tracks["pgate"], pmos.tracks["pgate"], [nmos.tracks["pgate"], pmos.tracks["pgate"]])
 
     # INPUT SIDE TO THE LEFT EDGE
-    a_x, a_y = 23.2, tg_n.tracks["a"]
+    a_x, a_y = 25.2, tg_n.tracks["a"]
     stack(cell, 2, 4, a_x, a_y)
     rect(cell, "Metal4", 0, a_y - 0.25, a_x + 0.2, a_y + 0.25)
 
     ports = {"a": ("Metal4", 0.3, a_y), "b": ("Metal2", width - 0.3, tg_p.tracks["b"]),
              "vss": ("Metal2", 0.3, nmos.tracks["vss"]), "vdd": ("Metal2", 0.3, rail + 1.0),
              "en": ("Metal2", 0.3, nmos.gate_tracks["en"]), "por": ("Metal2", 0.3, nmos.gate_tracks["por"]),
-             "vddd": ("Metal2", 0.3, enable.tracks["vddd"]), "vdrv": ("Metal2", 0.3, pmos.tracks["vdrv"])}
+             "ready": ("Metal2", 0.3, ready_y), "vddd": ("Metal2", 0.3, enable.tracks["vddd"]),
+             "vdrv": ("Metal2", 0.3, pmos.tracks["vdrv"])}
     return cell, (width, height), ports
 
 
 def switch_small():
     """Draws cvc_switch_s; returns the cell, its outline and its ports as {net: (metal, x, y)}, unlabelled."""
     cell = layout.create_cell("cvc_switch_s")
-    width, height, rail = 30.8, 23.75, 20.25
+    width, height, rail = 31.8, 23.75, 20.25
     n_x, n_y, enable_x, p_x, p_y = 2.5, 8.0, 4.5, 13.5, 14.0
-    tg_n_x, tg_p_x, tg_y = 22.4, 25.0, 4.5
+    tg_n_x, tg_p_x, tg_y = 23.4, 26.0, 4.5
 
     # CONTROL NMOS
     nmos = Row("cvc_switch_s_nmos", "nmosHV", [
         (0.5, 0.45, "vss en en_n"),  # XM1
         (1, 0.6, "vss por open_n"),  # XM7
         (4, 0.6, "vss en_n open_n"),  # XM4
-        (4, 0.6, "vss en close_n"),  # XM3
+        (4, 0.6, "vss en close_foot ready close_n"),  # XM3, XM14
         (4, 1, "vss close_n ngate close_n vss"),  # XM9
         (1, 0.6, "vss open_n pgate"),  # XM11
-    ], [["en_n", "open_n", "close_n", "ngate", "pgate"], ["vss"]], [["en", "close_n", "open_n"], ["por", "en_n"]],
+    ], [["en_n", "open_n", "close_n", "ngate", "pgate"], ["close_foot"], ["vss"]],
+        [["en", "close_n", "open_n"], ["por", "en_n", "ready"]],
         reach=shifted({"vss": (0, width), "en": (0, None), "por": (0, None), "en_n": (None, 4.8),
-                       "gate en_n": (7.8, None), "gate open_n": (20.3, None), "ngate": (None, 18.8),
-                       "pgate": (None, tg_p_x + 1.0)}, n_x), gap=2.0
+                       "gate en_n": (7.8, None), "gate close_n": (15.6, None), "gate open_n": (20.3, None),
+                       "ngate": (None, 18.8), "pgate": (20.9, tg_p_x + 1.0)}, n_x), gap=2.0
     ).at(cell, n_x, n_y, mirror=True)
 
     # ENABLE INVERTER PMOS
@@ -510,7 +520,7 @@ def switch_small():
         (1, 0.5, "vdrv close_n ngate"),  # XM8
         (2, 0.5, "vdrv open_n pgate"),  # XM10
     ], [["close_n", "open_n", "ngate", "pgate"], ["vdrv"]], [["close_n"], ["open_n"]],
-        reach=shifted({"vdrv": (0, None), "close_n": (None, 13.8), "pgate": (None, 21.8),
+        reach=shifted({"vdrv": (0, None), "close_n": (None, 14.8), "pgate": (None, 21.8),
                        "gate close_n": (12.8, None), "gate open_n": (6.4, None)}, p_x)
     ).at(cell, p_x, p_y)
 
@@ -540,7 +550,7 @@ def switch_small():
     # LATCH
     riser(cell, 6.9, nmos.tracks["open_n"], pmos.gate_tracks["open_n"],
           [nmos.tracks["open_n"], pmos.gate_tracks["open_n"]])
-    riser(cell, 13.3, nmos.tracks["close_n"], pmos.tracks["close_n"],
+    riser(cell, 14.3, nmos.tracks["close_n"], pmos.tracks["close_n"],
           [nmos.tracks["close_n"], pmos.gate_tracks["close_n"], pmos.tracks["close_n"]])
     riser(cell, 16.75, pmos.gate_tracks["open_n"], pmos.tracks["open_n"],
           [pmos.gate_tracks["open_n"], pmos.tracks["open_n"]])
@@ -548,6 +558,11 @@ def switch_small():
           [nmos.gate_tracks["close_n"], pmos.gate_tracks["close_n"]])
     riser(cell, 20.6, nmos.gate_tracks["open_n"], pmos.gate_tracks["open_n"],
           [nmos.gate_tracks["open_n"], pmos.gate_tracks["open_n"]])
+
+    # READY
+    ready_y = p_y - 0.5
+    rect(cell, "Metal2", 0, ready_y - 0.25, 13.65, ready_y + 0.25)
+    riser(cell, 13.5, nmos.gate_tracks["ready"], ready_y, [nmos.gate_tracks["ready"], ready_y])
 
     # DRIVERS
     riser(cell, 18.3, nmos.tracks["ngate"], pmos.tracks["ngate"],
@@ -557,7 +572,8 @@ def switch_small():
     ports = {"a": ("Metal2", width - 0.3, tg_p.tracks["a"]), "b": ("Metal2", width - 0.3, tg_p.tracks["b"]),
              "vss": ("Metal2", 0.3, nmos.tracks["vss"]), "vdd": ("Metal2", 0.3, rail + 1.0),
              "en": ("Metal2", 0.3, nmos.gate_tracks["en"]), "por": ("Metal2", 0.3, nmos.gate_tracks["por"]),
-             "vddd": ("Metal2", 0.3, enable.tracks["vddd"]), "vdrv": ("Metal2", 0.3, pmos.tracks["vdrv"])}
+             "ready": ("Metal2", 0.3, ready_y), "vddd": ("Metal2", 0.3, enable.tracks["vddd"]),
+             "vdrv": ("Metal2", 0.3, pmos.tracks["vdrv"])}
     return cell, (width, height), ports
 
 
@@ -615,11 +631,11 @@ def core():
     rect(top, "Metal2", right, vss_y - 0.25, 3.0, vss_y + 0.25)
     rect(top, "Metal2", 2.0, vss_y - 0.25, 3.0, pins["vss"][2])
 
-    # SHARED SUPPLY AND POWER-ON TRUNKS
+    # SHARED SUPPLY AND CONTROL TRUNKS
     # Every trunk runs the height of the column, so that each input and select crosses the same ones.
-    trunks = {"vdrv": (left - 1.0, 0.5), "por": (left - 2.0, 0.5), "vddd": (left - 3.0, 0.5),
-              "vdd": (left - 4.5, 1.0), "vss": (left - 6.0, 1.0)}
-    edge, bottom, top_y = left - 7.5, reset_y, rows["sel1"] + large_height
+    trunks = {"vdrv": (left - 1.0, 0.5), "por": (left - 2.0, 0.5), "ready": (left - 3.0, 0.5),
+              "vddd": (left - 4.0, 0.5), "vdd": (left - 5.5, 1.0), "vss": (left - 7.0, 1.0)}
+    edge, bottom, top_y = left - 8.5, reset_y, rows["sel1"] + large_height
     cells = [(left, y, large_ports) for y in rows.values()] + [(reset_x, reset_y, small_ports)]
     for net, (x, trunk_width) in trunks.items():
         rect(top, "Metal3", x - trunk_width / 2, bottom, x + trunk_width / 2, top_y)
@@ -627,7 +643,7 @@ def core():
             tap_y, height = y + ports[net][2], 2.0 if net == "vdd" else 0.5
             rect(top, "Metal2", x - trunk_width / 2, tap_y - height / 2, cell_x, tap_y + height / 2)
             via(top, 2, x, tap_y)
-    for index, net in enumerate(("vdrv", "por", "vddd")):
+    for index, net in enumerate(("vdrv", "por", "ready", "vddd")):
         label(top, "Metal3", trunks[net][0], bottom + 0.3 + 2.0 * index, net)
 
     # INPUTS AND SELECTS TO THE LEFT EDGE

@@ -3,14 +3,14 @@
 * BIAS AND LEVELS
 Xbias ibias vbn vbp vcn vcp vbuf vdd vss cvc_bias
 Xlevels vl vh vcl vbuf vdd vss cvc_levelgen
-Xgates vdrv por vddd vdd vss cvc_gatesupply
+Xgates vdrv por ready vddd vdd vss cvc_gatesupply
 
 * EXCITATION
 * V+ and the shield move on the same control bits, so they step together.
-Xplus_l vl vplus exc_l vdd vddd vss vdrv por cvc_switch_s
-Xplus_h vh vplus exc_h vdd vddd vss vdrv por cvc_switch_s
-Xshield_l vl shield exc_l vdd vddd vss vdrv por cvc_switch_l
-Xshield_h vh shield exc_h vdd vddd vss vdrv por cvc_switch_l
+Xplus_l vl vplus exc_l vdd vddd vss vdrv por ready cvc_switch_s
+Xplus_h vh vplus exc_h vdd vddd vss vdrv por ready cvc_switch_s
+Xshield_l vl shield exc_l vdd vddd vss vdrv por ready cvc_switch_l
+Xshield_h vh shield exc_h vdd vddd vss vdrv por ready cvc_switch_l
 
 * REFERENCES
 * Each reference node carries the same pad and ESD load as the sensor pin, so that the pad cancels in calibration.
@@ -19,12 +19,12 @@ Xpad1 r1 vdd vss cvc_padload
 Xpad2 r2 vdd vss cvc_padload
 
 * PARKING ON THE SHIELD
-Xpark1 r1 shield park1 vdd vddd vss vdrv por cvc_switch_s
-Xpark2 r2 shield park2 vdd vddd vss vdrv por cvc_switch_s
-Xpark3 sen shield park3 vdd vddd vss vdrv por cvc_switch_s
+Xpark1 r1 shield park1 vdd vddd vss vdrv por ready cvc_switch_s
+Xpark2 r2 shield park2 vdd vddd vss vdrv por ready cvc_switch_s
+Xpark3 sen shield park3 vdd vddd vss vdrv por ready cvc_switch_s
 
 * CORE
-Xcore vplus sum out fb r1 r2 sen rst sel1 sel2 sel3 vbn vbp vcn vcp vdrv por vdd vddd vss cvc_core
+Xcore vplus sum out fb r1 r2 sen rst sel1 sel2 sel3 vbn vbp vcn vcp vdrv por ready vdd vddd vss cvc_core
 
 * FEEDBACK CAPACITOR
 XCF1 sum fb cap_cmim w=40.77u l=40.77u ; 2.5 pF unit, twenty make C_f = 50 pF; top plate on the summing node
@@ -49,7 +49,7 @@ XCF19 sum fb cap_cmim w=40.77u l=40.77u
 XCF20 sum fb cap_cmim w=40.77u l=40.77u
 
 * CORRELATED DOUBLE SAMPLING
-Xcds fb cds_out vcl clamp vdd vddd vss vdrv por cvc_cds
+Xcds fb cds_out vcl clamp vdd vddd vss vdrv por ready cvc_cds
 
 * INPUT ROUTES
 * The sensor pad sits in the pad ring, about 1 mm away, and its route runs inside a sleeve driven by the

@@ -1,4 +1,4 @@
-.subckt cvc_gatesupply vdrv por vddd vdd vss
+.subckt cvc_gatesupply vdrv por ready vddd vdd vss
 
 * REFERENCE
 * tap sits one unit under VDD and g1 a diode drop under tap, so the current is (VDD - |V_GS|)/(5 R_u) and
@@ -25,6 +25,14 @@ XM3 por vddd vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u 
 XM4 por vss vdrv vdrv sg13_hv_pmos w=0.5u l=12u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 3 uA with VDDD up
 XC3 por vdd cap_cmim w=18.2u l=18.2u ; 0.5 pF
 
+* READY
+* ready lets the enables act on the latches, and rises only once por is down to about a threshold. Were the
+* two to overlap, every switch of the reset state would have its latch pulled both ways, and the 30 uA a switch
+* that this draws from vdrv collapsed it to 1.9 V while VDDD came up behind VDD.
+XM5 ready por vdrv vdrv sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM6 ready por vss vss sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; switches at about 0.7 V of por
+
 * WIRING
 XCW1 por vss cparasitic c=200f ; the bus to every switch
+XCW2 ready vss cparasitic c=200f
 .ends cvc_gatesupply

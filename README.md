@@ -35,6 +35,10 @@ where M is the mean over the kept periods of P = (X1 + X3)/2 - X2, the correlate
                  cvc_core = op-amp, rst, sel1..3
 ```
 
+Every switch is a transmission gate with its own level shifter from VDDD. The shifters and gate drivers run
+from vdrv, a rail at about 0.85 VDD made once in cvc_gatesupply, so that no transistor holds more than the
+3.3 V of the kit's rating at a 3.6 V supply. The same cell holds every switch open while VDDD is down (por).
+
 ## Interface
 
 | Signal | Direction | Domain | Description |
@@ -45,7 +49,7 @@ where M is the mean over the kept periods of P = (X1 + X3)/2 - X2, the correlate
 | ibias | input | vdd | 10 uA bias current, sunk by an NMOS diode |
 | sen | analog | vdd | sensor core, through a pad built as cvc_padload (kit bond pad, diodevdd_2kv, diodevss_2kv) |
 | shield | analog output | vdd | lead shield driver, steps between V_L and V_H |
-| cds_out | analog output | vdd | CDS output to the ADC (2 pF), 0.35 to 2.9 V |
+| cds_out | analog output | vdd | CDS output to the ADC (2 pF), 0.3 to 2.9 V |
 | exc_l, exc_h | input | vddd | excitation pair: V+ and the shield to V_L or V_H |
 | rst | input | vddd | feedback capacitor reset |
 | sel1, sel2, sel3 | input | vddd | transfer switches for C_ref1, C_ref2 and the sensor |
@@ -131,31 +135,37 @@ environment).
 
 ## CPU time
 
-The channel run's cost is set by its time points and by the PSP evaluations at each of them (about 9 us a
-device and Newton iteration here, for some 460 transistors). Every figure below is user CPU from `/usr/bin/time`;
-the time points are ngspice's own count (`rusage`) or, for the make targets, the rows that the bench writes at
-every accepted time point.
+A channel run's cost is the evaluation of the kit's PSP transistors at every Newton iteration: about 80 % of a
+run is ngspice's matrix load, about 5 us a device and iteration here, and most iterations fall in the first 10 ns
+after each switching edge. The extraction splits every finger of the drawn core into a device of its own. Every
+figure below is user CPU from `/usr/bin/time` around one `signoff sim` (the core's extraction included), with at
+most one other run on the 8-core machine; the time points are the rows that the bench writes at every accepted
+point.
 
-| Fast-mode channel run at tt, 10 pF, C_p1 300 pF | Time points | CPU |
+| Channel run at tt, 10 pF, C_p1 300 pF, C_p2 150 pF | Time points | CPU |
 |---|---|---|
-| Before: pulse clock, first switch cells (measured at the review) | 88,600 | 8 to 10 min |
-| Before, rerun here on the same deck (run A0, other runs sharing the machine) | 102,217 | 1,089 s |
-| Sine clock, first switch cells (run J, the same deck otherwise) | 40,191 | 548 s |
-| Sine clock, gate-stress switch cells, drawn core (`make sensor-route`, shared machine) | 34,073 | about 1,270 s |
-| Slow mode, the same (`make slow-lead`, shared machine) | 61,852 | 2,018 s |
+| Fast mode, before: cascoded switch cells of 27 devices, 416 devices in the extracted core | 34,073 | 686 s |
+| Fast mode, after: 13-device cells on the gate rail, 211 in the extracted core, KLU | 32,744 | 347 s |
+| Slow mode at the standard lead, before (`make slow-lead` deck) | 61,852 | 1,473 s |
+| Slow mode at the standard lead, after | 60,418 | 611 s |
 
-Runs A0 and J were made by hand on copies of the CI deck of the time, before the gate-stress cells, and are not
-make targets. Between them the figures moved by 0.000028 pF in err_pf (0.000156 to 0.000184), 0.0004 % in
-idd_ma, 0.33 uV in vcl_spread_uv and 0.6 mV in out_peak_v, inside 0.002 pF, 1 %, 5 uV and 1 mV. The same deck
-as J at reltol 1e-5 read err_pf 0.000319 pF (74,217 time points), and `make tolerance` on today's design reads
-0.000125 pF at 1e-5 against 0.000162 pF at 1e-4, so the tolerance moves the reading by far less than 0.002 pF.
+The slow-mode run meets its 12 minutes. The fast-mode run misses its 3 minutes after three attempts, and stays
+on the pending list with 347 s:
 
-The sine clock halved the time points, but the gate-stress limit brought switch cells of 27 transistors each,
-and a fast run at tt still costs about 21 CPU minutes on a shared machine, against the 3 that the plan asks for
-(12 in slow mode). In a run at tt a clock period without switching costs 5 time points and one with switching
-20 to 150, so the switching, not the clock, now sets the cost. This is on the pending list with its figures.
+- The sine clock (the previous landing) halved the time points, from 88,600 to about 40,000.
+- Without the clock's tick source (a run by hand on a copy of the deck, schematic core) a run held 14 % fewer
+  points but only 3 % fewer Newton iterations, because a quiet clock period costs one iteration a point. Every edge would also reach the sequencer up to 40 ns late, so
+  the tick stays.
+- The switch cells were rebuilt on a shared gate rail (doc/design_review.rst, D1), with wider fingers in the
+  drawn transmission gates, and the channel deck factors with KLU. This halved the cost.
 
-CI (`.ci/run` on a clean clone with an empty HOME, `make check` with 8 jobs) took 369 CPU minutes (22,141 s
-user) and 58 minutes of wall time on 8 cores, while record runs shared the machine for its first 20 minutes.
-That is far over the 90 CPU minutes allowed, and on 2 cores it would miss the 120 minute limit. It is on the
-pending list.
+Two runs by hand on the schematic core, with and without KLU, gave the same 33,646 time points and the same err_pf (0.000552 pF),
+idd_ma (0.502393), vcl_spread_uv (34.894) and out_peak_v (2.080743); the factorisation took 16.7 s against
+29.1 s. The redesign of the switches changes the circuit, so its figures are judged by the rows and not against
+the old ones: err_pf at this point went from 0.000162 to 0.000607 pF and the supply current from 0.476 to
+0.513 mA. `make tolerance` reruns the point at reltol 1e-5.
+
+The next levers are the drawn core's fingers: the op-amp holds about 95 of the core's 211 extracted devices
+(27 in its output PMOS alone) and the three transmission gates 42.
+
+CI_CPU_PARAGRAPH
