@@ -107,7 +107,7 @@ mismatch: rtl
 	  $(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 16 --at cp1=0 --at cx=30p -j $(CORES) --out build/records/mismatch/loop; \
 	  $(SIGNOFF) sim $(CONFIG) buffer_loop --corner tt --samples 16 --at level=0.2 --at cload=450p -j $(CORES) \
 	    --out build/records/mismatch/buffer_loop; \
-	  $(SIGNOFF) sim benches/mismatch.toml channel --corner tt --samples 16 $(CHANNEL_AT) --at cx=30p -j $(CORES) \
+	  $(SIGNOFF) sim benches/mismatch.toml channel --corner tt $(CHANNEL_AT) --samples 16 --at cx=30p -j $(CORES) \
 	    --out build/records/mismatch/channel; } | tools/record "make mismatch" > doc/records/mismatch.txt
 
 # Every device's largest |V_GS|, |V_GD| and |V_DS| over one channel run at the fast corner.

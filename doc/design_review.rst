@@ -26,7 +26,7 @@ from its schematic; figures older than that say so.
        edge (sequencer).
      - ``make cp1-sweep``: channel at C_p1 = 0 and 300 pF, err_pf must not move by more than 0.01 pF.
        ``make clamp-kick``: core transient with a 1 V clamp step at feedback factors 0.13 and 0.86, residue
-       at release against 2e-5 of the step. Results: C_p1 sweep at tt: err_pf 0.00049 pF at 0 and 0.00016 pF at 300 pF, so it moves by 0.0003 pF (met). Clamp kick at a feedback factor of 0.13: 2.4e-5 (tt), 1.7e-5 (slow) and 4.1e-5 (fast), above the 2e-5 target at tt and fast and listed as pending; at 0.86 it is below 6e-7 everywhere.
+       at release against 2e-5 of the step. Results: C_p1 sweep at tt: err_pf 0.00033 pF at 0 and 0.00066 pF at 300 pF, so it moves by 0.0003 pF (met). Clamp kick at a feedback factor of 0.13: 2.8e-5 (tt), 5.0e-5 (slow) and 3.9e-5 (fast), above the 2e-5 target (see R1 below); at 0.86 it is below 5e-7 everywhere.
    * - R2
      - Clamp reference shared with V+ and the shield. Each clamp pushes 8 to 11 pC into vh, which is still
        8 to 12 mV off when the clamp opens. About +50 fF at 10 and 30 pF, and lambda of 5 to 6.6e-4.
@@ -83,9 +83,9 @@ from its schematic; figures older than that say so.
      - CPU time. The rows hold about 18 channel runs; at 5 minutes a run CI passed 30 minutes.
      - margin
      - 3 minutes per fast run at the slow corner, stretch runs first.
-     - CPU times are recorded in the README. Missed: with the clock made a sine the run holds half the time
-       points, but the gate-stress switch cells tripled the devices of every switch, and a fast run takes
-       about 21 CPU minutes on a shared machine (``make sensor-route``). It stays on the pending list.
+     - CPU times are recorded in the README. With the sine clock and the switch cells of D1 a fast run at tt
+       takes 372 CPU seconds and a slow one 609, so the 3 minutes are still missed and stay on the pending
+       list.
    * - N1
      - Over-range flags did not match the ranges (an open lead read near 0 pF and was flagged half the time).
      - minor
@@ -96,8 +96,9 @@ from its schematic; figures older than that say so.
      - Safe state at power-up and on reset entry. With VDDD still low the shifters were undefined, so
        exc_l and exc_h could conduct together (4.5 mA between buffers).
      - minor
-     - Each switch cell holds itself open until VDDD is up (power-on clear), and on reset entry the
-       sequencer opens every switch and closes the safe set one clock later.
+     - Every switch is held open until VDDD is up by the shared power-on clear of cvc_gatesupply (por, with
+       ready, see D6 and D7), and on reset entry the sequencer opens every switch and closes the safe set one
+       clock later.
      - The channel bench prints overlap_ns, the time any pair could conduct together; ``make powerup`` runs
        it with either supply 20 us ahead at every corner. overlap_ns is 0 in every channel run of CI; ``make powerup`` records both supply orders. The Icarus case with rst_n asserted
        mid-step waits for the sequencer's bench.
@@ -151,10 +152,10 @@ benches. These cases came out of it.
        none can hold more than vdrv. The transmission gates' gates swing 0 to vdrv, and their terminals stay
        inside the signal range (0.2 VDD to 2.2 V).
      - ``make stress``: every device of a channel run at the fast corner (3.6 V, 30 pF) against its rating.
-       Largest abs(V_GS) 3.235 V over 708 sg13_hv devices, 1.325 V over the 40 sg13_lv devices of the kit's
-       buffers (rating 1.65 V, sections 2.1 and 2.2). Largest abs(V_GD) 3.315 V, on the clamp switch's PMOS at an
-       edge. Largest abs(V_DS) 3.63 V, on the long power-on pull-ups. The switch bench at the fast corner gives
-       the gate 3.32 V for at most 0.8 ns at an edge, which is written in the cell.
+       412 sg13_hv devices: largest abs(V_GS) and abs(V_GD) 3.361 V, on the park switches' XM14 for 6 to 9 ns
+       at each opening edge (written in cvc_switch_s), and within 3.3 V everywhere else. The 40 sg13_lv devices
+       of the kit's buffers stay under 1.33 V (rating 1.65 V, sections 2.1 and 2.2). Statically no device holds
+       more than vdrv, 3.07 V.
    * - G2
      - The sensor pad sits in the pad ring, about a millimetre from the core, while the references sit beside
        it. A 2 um Metal1 route of 1 mm is about 74 fF to substrate, which reads about 0.07 pF high at every
@@ -164,7 +165,7 @@ benches. These cases came out of it.
        its capacitance joins C_p1 and does not read. cvc_channel models it so: 350 fF from sen to shield and
        the sleeve's outer plates (270 fF) on the shield, 20 fF of local sleeve on each reference and an
        unsleeved 15 fF stub on every input. The rule for placing the IP is in the README's notes.
-     - ``make sensor-route`` (tt, 10 pF): 0.000162 pF of error as modelled, 0.050166 pF with 50 fF more to
+     - ``make sensor-route`` (tt, 10 pF): 0.000664 pF of error as modelled, 0.050661 pF with 50 fF more to
        ground on sen alone, so route outside the sleeve reads one to one.
    * - G3
      - Slow mode at the standard lead (C_x 10 pF, C_p1 300 pF, C_p2 150 pF, tt) stopped at 2.97 us with
@@ -172,24 +173,24 @@ benches. These cases came out of it.
      - serious
      - With the gate-stress cells the stop came back in every run with both supplies ramping together, as NaN
        at the latch cascodes, whose drain junctions to wells tied to the latch nodes came forward. That is a
-       real current path at power-up; the cascodes now sit in the VDD well (doc/failures.rst).
-     - ``make slow-lead``: slow mode at the standard lead runs, and reads 10 pF within 0.000226 pF.
+       real current path at power-up; the cascodes then moved to the VDD well (doc/failures.rst). The cells of
+       D1 have no cascodes.
+     - ``make slow-lead``: slow mode at the standard lead runs, and reads 10 pF within 0.000399 pF.
    * - G4
      - The shield pin had no pad and no ESD load, and the level buffer benches did not carry the parked
        references.
      - margin
      - The shield pin carries cvc_padload in the channel and in every bench. The buffer benches load the
        buffer with C_p1 + C_p2, the parked references through their switches and the shield pad.
-     - buffer_pm in the CI run, and the stretch row at 1.5 nF in ``make crossings``: 45.31 deg at the
+     - buffer_pm in the CI run, and the stretch row at 1.5 nF in ``make crossings``: 46.44 deg at the
        worst crossing (ff, 3.0 V, 85 C, level 0.2).
    * - G5
      - The power-on clear rested on a leakage ratio. With VDDD held at 0 its node settled at 0.88 V at fs
        (3.05 V at tt), under the 1.3 V that it needed, and the 20 us lead of ``make powerup`` cannot show a
        decay of about 0.1 s.
      - serious
-     - The clear no longer rests on leakage. A long PMOS (XM22, gate at vcasn) holds por up while VDDD is
-       down, and XM21 pulls it down once VDDD passes 0.4 to 0.6 V. por opens the latch and pulls the NMOS gate
-       down.
+     - The clear no longer rests on leakage. It is now shared, in cvc_gatesupply (see D6): a long PMOS holds
+       por at vdrv with about 3 uA while VDDD is down, and an NMOS on VDDD pulls it down once VDDD is up.
      - ``make power-on``: an operating point with VDD up, VDDD = 0 and no leakage stand-in, at tt, slow,
        fast, fs and sf. Every switch is open at every corner.
    * - G6
@@ -206,20 +207,21 @@ benches. These cases came out of it.
      - The range is moved to 0.3 to 2.9 V. cds_out only goes below V_CL while the clamp is open, where the
        clamp switch must stay off and the ADC input is a capacitor. Both NMOS and PMOS of the open clamp have
        negative V_GS there, and the drain junctions stay reverse-biased down to 0 V.
-     - cds_low_v in the channel runs: 0.38 V at tt and 0.42 V at fast (``make sensor-route``,
-       ``make linearity``). The channel runs at the crossing corners have not been made yet.
+     - cds_low_v in the channel runs: 0.38 V at tt (``make sensor-route``), and 0.328 V at the lowest crossing
+       (ss, 3.0 V, 85 C, ``make crossings``), inside the moved range.
    * - R2
      - (from the first review) Whether the two reference arrays cancel in the reading.
      - check
      - The arrays are exchanged in a copy of the channel.
-     - ``make reference-swap`` (tt, 10 pF): the sensor's reading moves by 0.42 fF, under 2 fF.
+     - ``make reference-swap`` (tt, 10 pF): the sensor's reading moves by 0.35 fF, under 2 fF.
    * - R1
      - (from the first review) The clamp kick residue is 4.1e-5 at fast against the plan's 2e-5.
      - check
      - Kept as designed; the residue does not reach the reading.
-     - ``make linearity`` (fast, 5 to 30 pF): largest deviation from the line through 5 and 30 pF is 5.4e-6 of
-       the span, a hundredth of the specification's 5e-4, and err_pf is at most 0.00135 pF. The plan's 2e-5
-       stays missed at fast, and the clamp kick row is off the pending list.
+     - ``make linearity`` (fast, 5 to 30 pF): largest deviation from the line through 5 and 30 pF is 6.5e-6 of
+       the span, a hundredth of the specification's 5e-4, and err_pf is at most 0.0015 pF. The plan's 2e-5
+       stays missed at fast (3.9e-5, ``make clamp-kick``) and at the crossings (up to 1.2e-4 at ss, 3.0 V,
+       85 C, where the channel still reads within 0.003 pF), and the clamp kick row is off the pending list.
 
 Review of the gate drive
 ------------------------
@@ -242,8 +244,8 @@ transistors between vss and vdrv, with the shared power-on clear (por, and its i
        and 90. The extraction splits every finger, and the drawn core alone held 416 devices.
      - serious
      - 14-device cells on vdrv, and the transmission gates drawn with 4 and 10 fingers of 20 and 22 um in
-       place of 8 and 22 of 10 um. The drawn core holds 211 devices. The channel deck factors with KLU.
-     - README, CPU time: 347 s for the fast run and 611 s for the slow one at tt. The fast run still misses 3
+       place of 8 and 22 of 10 um. The drawn core holds 218 devices. The channel deck factors with KLU.
+     - README, CPU time: 372 s for the fast run and 609 s for the slow one at tt, and CI 104 CPU minutes on 2 cores. The fast run still misses 3
        minutes and is on the pending list.
    * - D2
      - The transmission gates' PMOS gates rise only to vdrv, not VDD, so a PMOS is off only while both its
@@ -270,7 +272,8 @@ transistors between vss and vdrv, with the shared power-on clear (por, and its i
        (doc/failures.rst).
      - ``make switch`` at fast: every device within 3.3 V except the transmission gate NMOS of the instance
        whose terminals sit at 0.3 V and 3.3 V, outside the range in use (3.36 V for 1.1 ns at most).
-       ``make stress`` on the channel: STRESS_RESULT.
+       ``make stress`` on the channel (fast, 30 pF): the park switches' XM14 reach 3.32 V for 6 to 9 ns at each
+       opening edge (3.36 V at the first), every other device stays within 3.3 V.
    * - D5
      - On resistance rises with the lower gate drive at the slow corner.
      - margin
@@ -284,11 +287,13 @@ transistors between vss and vdrv, with the shared power-on clear (por, and its i
      - por is pulled to vdrv by a real current (XM4, about 3 uA), not a leakage, and XM3, five times stronger at
        1.08 V, slow and cold, pulls it down once VDDD is up. In each switch XM7 holds open_n, and so the gate,
        open.
-     - ``make power-on``: POWER_ON_RESULT.
+     - ``make power-on`` (VDD up, VDDD = 0, no leakage stand-in): every switch open at tt, slow, fast, fs and
+       sf, with por at vdrv and every gate within 0.1 uV of its off level.
    * - D7
      - VDDD coming up behind VDD. The sequencer's reset state closes exc_l, rst and the parks as soon as its
        output cells have a supply, while por still holds every latch open.
      - serious
      - The enables reach each latch only through XM14, whose gate is ready, the inverse of por with its
        threshold near 0.7 V, so a latch is never pulled both ways (doc/failures.rst).
-     - ``make powerup`` with VDD 20 us ahead: POWERUP_RESULT.
+     - ``make powerup``: with either supply 20 us ahead at tt, slow and fast, every run reaches its end with
+       overlap_ns = 0 and reads 10 pF within 0.0012 pF.

@@ -94,7 +94,7 @@ Switches conducting together as VDDD came up behind VDD
   por still held their latches open, so each of those latches was pulled both ways and drew about 30 uA from
   vdrv. vdrv fell from 2.7 to 1.9 V, and the PMOS gates with it, under the summing node at 2.8 V. A new net,
   ready, the inverse of por with its threshold near 0.7 V, now gates each latch's close pull-down (XM14 in
-  series with XM3), so the enables act only once por has let go. XM14 also keeps the en edge off close_n.
+  series with XM3), so the enables act only once por has let go.
 
 Latch low side kicked below vss at each opening edge
   When en falls, XM3 lets go of close_n, and open_n then falls by vdrv within half a nanosecond and couples
@@ -134,6 +134,11 @@ Loop bench lost its operating point with the gate-stress switches
   loop bench. A first step of 100 ns gave NaN at two of twelve points and hung at two more, so the bench starts
   at 20 ns and halves the step if the point fails; all twelve points converged at 20 ns (tt, slow and fast).
 
+Mismatch record drew no channel samples
+  ``make mismatch`` ran the 30 pF channel reading only at its nominal point, because the target's common
+  arguments, which end in ``--samples 0``, came after its ``--samples 16`` and overrode it. The count now comes
+  last, and the record holds the 16 samples.
+
 Benches named nets inside the drawn core
   The channel and power-on benches read the gates of the core's switches. In the extraction these nets are named
   xrst_ngate, xsel1_pgate and so on, not xrst.ngate, and a nodeset or a vector on a missing net stopped the run.
@@ -166,10 +171,10 @@ Clock edges cost two thirds of the channel run (first cut)
   clock has given no such error in any run.
 
 Clamp kick at release above the plan's target
-  A 1 V clamp step at a feedback factor of 0.13 leaves 2.4e-5 (tt), 1.7e-5 (slow) and 4.1e-5 (fast) of the step
+  A 1 V clamp step at a feedback factor of 0.13 leaves 2.8e-5 (tt), 5.0e-5 (slow) and 3.9e-5 (fast) of the step
   on the op-amp output when the clamp opens, against the plan's 2e-5. The reading error that it causes is small
-  (err_pf moves by 0.0003 pF between C_p1 = 0 and 300 pF at tt), and the case stays open for the next pass on
-  the op-amp.
+  (err_pf moves by 0.0003 pF between C_p1 = 0 and 300 pF at tt, and the line through 5 to 30 pF at fast holds
+  within 6.5e-6 of the span), so the design keeps it.
 
 Supply order in the channel bench reversed by a parameter expression
   The first power-up runs with VDDD ahead gave a non-monotonic VDD ramp, because ngspice evaluated
@@ -186,8 +191,8 @@ Clock corners cost half the time points
   a quiet clock period now costs 5 time points and a period with switching 20 to 150. Without Vtick a run held
   12 % fewer points, so the switching itself, not the clock, now sets the cost.
 
-Power-up with VDD well ahead of VDDD stops as VDDD comes up (open)
-  With the gate-stress switch cells, ``make powerup`` at VDD 20 us ahead of VDDD stops at 23 to 24 us, while
-  VDDD ramps, with 'timestep too small' in the sensor pad's diodevdd_2kv at tt, slow and fast. VDDD 20 us ahead
-  runs and reads within 0.0007 pF. The same stop was seen in slow mode at the standard lead before the latch
-  cascodes moved to the VDD well, and it has not been traced yet. It is on the pending list.
+Power-up with VDD well ahead of VDDD stopped as VDDD came up
+  With the cascoded switch cells, ``make powerup`` at VDD 20 us ahead of VDDD stopped at 23 to 24 us, while
+  VDDD ramped, with 'timestep too small' in the sensor pad's diodevdd_2kv at tt, slow and fast. Its cause in
+  those cells was not traced. With the cells rebuilt on vdrv every run of ``make powerup`` reaches its end, in
+  both supply orders at every corner.

@@ -8,7 +8,7 @@ XM2 en_n en vddd vddd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.6
 * Every device from here on runs between vss and vdrv (about 0.85 VDD), so none holds more than 3.3 V. The
 * pull-downs see only VDDD on their gates, so the loads are narrow enough to lose to them at slow and cold.
 XM3 close_foot en vss vss sg13_hv_nmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XM14 close_n ready close_foot vss sg13_hv_nmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; lets en act only once por is down, and keeps the en edge off close_n
+XM14 close_n ready close_foot vss sg13_hv_nmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; lets en act only once por is down
 XM4 open_n en_n vss vss sg13_hv_nmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XM5 close_n open_n vdrv vdrv sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small gate, so open_n couples little into close_n
 XM6 open_n close_n vdrv vdrv sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -82,27 +82,28 @@ Rows that are not met, or not built yet, are listed in `signoff/pending`.
 
 | Row | Limit | Schematic core | Extracted core | Worst point (extracted) |
 |---|---|---|---|---|
-| read_tt: calibrated error, 10 and 30 pF, C_p1 300 pF, C_p2 150 pF, fast mode, tt | <= 0.1 pF | 0.00045 pF | 0.00046 pF | tt, 30 pF |
-| read_err: the same at every corner | <= 0.1 pF | 0.0010 pF | 0.0014 pF | fast, 30 pF |
-| read_mc: 10 pF over 4 mismatch samples | <= 0.1 pF | not run | 0.0015 pF | tt, sample 1 |
-| idd: supply current, fast mode, 3.3 V, 27 C | <= 0.65 mA | 0.476 mA | 0.476 mA | tt, 10 pF |
+| read_tt: calibrated error, 10 and 30 pF, C_p1 300 pF, C_p2 150 pF, fast mode, tt | <= 0.1 pF | 0.00067 pF | 0.00072 pF | tt, 30 pF |
+| read_err: the same at every corner | <= 0.1 pF | 0.0013 pF | 0.0015 pF | fast, 30 pF |
+| read_mc: 10 pF over 4 mismatch samples | <= 0.1 pF | not run | 0.0020 pF | tt, sample 1 |
+| idd: supply current, fast mode, 3.3 V, 27 C | <= 0.65 mA | 0.513 mA | 0.513 mA | tt, 10 pF |
 | pm: charge amplifier phase margin (selected and reset follower) | >= 55 deg | 65.6 deg | 64.6 deg | fast, C_p1 0, C_x 5 pF |
 | gain: op-amp open-loop gain at 0.5, 1.35 and 2.2 V, through cvc_core | >= 80 dB | 114.0 dB | 114.0 dB | fast, 0.5 V |
-| buffer_pm: level buffer, 0 and 450 pF (no core in this bench) | >= 45 deg | | 63.5 deg | fast, 450 pF, 0.2 |
-| stretch_read: slow mode, C_p1 1 nF, C_p2 500 pF | <= 0.2 pF | not run | 0.00077 pF | tt, 10 pF |
-| stretch_buffer_pm: level buffer at 1.5 nF (no core in this bench) | >= 45 deg | | 45.95 deg | fast, 0.2 |
+| buffer_pm: level buffer, 0 and 450 pF (no core in this bench) | >= 45 deg | | 63.8 deg | fast, 450 pF, 0.2 |
+| stretch_read: slow mode, C_p1 1 nF, C_p2 500 pF | <= 0.2 pF | not run | 0.00092 pF | tt |
+| stretch_buffer_pm: level buffer at 1.5 nF (no core in this bench) | >= 45 deg | | 46.8 deg | fast, 0.2 |
 | lambda, noise, agree, stretch_lambda | | | | model not built |
 | seq_check, seq_reset, seq_setup, seq_hold, seq_route | | | | sequencer bench and flow not built |
 
 `signoff run signoff/cvc_core.toml` checks the drawn core alone: no DRC error in the kit's KLayout deck, an LVS
-match of 128 devices and 20 ports, and the open-loop gain through the drawn core with rst and the selects open
-(core_gain, at least 80 dB: 113.99 dB at fast, 0.5 V). The core measures 29,736 um2.
+match of 72 devices and 21 ports, and the open-loop gain through the drawn core with rst and the selects open
+(core_gain, at least 80 dB: 113.99 dB at fast, 0.5 V). The core measures 27,153 um2, and its capacitance
+extraction holds 218 transistors (one a finger).
 
 ![cvc_core layout](doc/cvc_core_layout.png)
 
-The CI run was `.ci/run` on a clean clone of commit d190e2f with an empty HOME; its verdict is SIGNOFF OPEN for
-cvc (every failing row is on the pending list) and SIGNOFF PASS for cvc_core, whose planted layout fault is
-caught by LVS. In its channel runs no switch pair could conduct together (overlap_ns = 0).
+The CI run was `.ci/run` on a clean clone of commit 4b7621a with an empty HOME, pinned to two cores; its verdict
+is SIGNOFF OPEN for cvc (every failing row is on the pending list) and SIGNOFF PASS for cvc_core, whose planted
+layout fault is caught by LVS. In its channel runs no switch pair could conduct together (overlap_ns = 0).
 
 ## Placing the IP
 
@@ -138,34 +139,40 @@ environment).
 A channel run's cost is the evaluation of the kit's PSP transistors at every Newton iteration: about 80 % of a
 run is ngspice's matrix load, about 5 us a device and iteration here, and most iterations fall in the first 10 ns
 after each switching edge. The extraction splits every finger of the drawn core into a device of its own. Every
-figure below is user CPU from `/usr/bin/time` around one `signoff sim` (the core's extraction included), with at
-most one other run on the 8-core machine; the time points are the rows that the bench writes at every accepted
+figure below is user CPU from `/usr/bin/time` around one `signoff sim` (the core's extraction included) on the
+8-core machine, the before runs beside one or two other runs and the after runs each pinned to a core of its own
+while other work used the remaining cores; the time points are the rows that the bench writes at every accepted
 point.
 
 | Channel run at tt, 10 pF, C_p1 300 pF, C_p2 150 pF | Time points | CPU |
 |---|---|---|
 | Fast mode, before: cascoded switch cells of 27 devices, 416 devices in the extracted core | 34,073 | 686 s |
-| Fast mode, after: 13-device cells on the gate rail, 211 in the extracted core, KLU | 32,744 | 347 s |
+| Fast mode, after: 14-device cells on the gate rail, 218 in the extracted core, KLU | 33,702 | 372 s |
 | Slow mode at the standard lead, before (`make slow-lead` deck) | 61,852 | 1,473 s |
-| Slow mode at the standard lead, after | 60,418 | 611 s |
+| Slow mode at the standard lead, after | 61,503 | 609 s |
 
 The slow-mode run meets its 12 minutes. The fast-mode run misses its 3 minutes after three attempts, and stays
-on the pending list with 347 s:
+on the pending list with 372 s:
 
 - The sine clock (the previous landing) halved the time points, from 88,600 to about 40,000.
 - Without the clock's tick source (a run by hand on a copy of the deck, schematic core) a run held 14 % fewer
   points but only 3 % fewer Newton iterations, because a quiet clock period costs one iteration a point. Every edge would also reach the sequencer up to 40 ns late, so
   the tick stays.
 - The switch cells were rebuilt on a shared gate rail (doc/design_review.rst, D1), with wider fingers in the
-  drawn transmission gates, and the channel deck factors with KLU. This halved the cost.
+  drawn transmission gates, and the channel deck factors with KLU. This halved the cost (347 s with the first
+  cut of the cells, 372 s once ready gated the latches).
 
 Two runs by hand on the schematic core, with and without KLU, gave the same 33,646 time points and the same err_pf (0.000552 pF),
 idd_ma (0.502393), vcl_spread_uv (34.894) and out_peak_v (2.080743); the factorisation took 16.7 s against
 29.1 s. The redesign of the switches changes the circuit, so its figures are judged by the rows and not against
-the old ones: err_pf at this point went from 0.000162 to 0.000607 pF and the supply current from 0.476 to
-0.513 mA. `make tolerance` reruns the point at reltol 1e-5.
+the old ones: err_pf at this point went from 0.000162 to 0.000664 pF and the supply current from 0.476 to
+0.513 mA. `make tolerance` reruns the point at reltol 1e-5 and reads err_pf 0.000629 pF, 0.000035 pF from the
+figure at 1e-4, far inside 0.002 pF.
 
-The next levers are the drawn core's fingers: the op-amp holds about 95 of the core's 211 extracted devices
+The next levers are the drawn core's fingers: the op-amp holds about 95 of the core's 218 extracted devices
 (27 in its output PMOS alone) and the three transmission gates 42.
 
-CI_CPU_PARAGRAPH
+CI (`.ci/run` on a clean clone of 4b7621a with an empty HOME, `taskset -c 0,1` and CORES=2, so as a 2-core
+machine runs it) took 104 CPU minutes (6,244 s user, 43 s system) and 53 minutes of wall time, against 369 CPU
+minutes before. It is inside the 120 minutes of wall time on 2 cores, and over the 90 CPU minutes allowed, so
+it stays on the pending list.
