@@ -156,14 +156,14 @@ on the pending list with 372 s:
 
 - The sine clock (the previous landing) halved the time points, from 88,600 to about 40,000.
 - Without the clock's tick source (a run by hand on a copy of the deck, schematic core) a run held 14 % fewer
-  points but only 3 % fewer Newton iterations, because a quiet clock period costs one iteration a point. Every edge would also reach the sequencer up to 40 ns late, so
-  the tick stays.
+  points but only 3 % fewer Newton iterations, because a quiet clock period costs one iteration a point. Every
+  edge would also reach the sequencer up to 40 ns late, so the tick stays.
 - The switch cells were rebuilt on a shared gate rail (doc/design_review.rst, D1), with wider fingers in the
   drawn transmission gates, and the channel deck factors with KLU. This halved the cost (347 s with the first
   cut of the cells, 372 s once ready gated the latches).
 
-Two runs by hand on the schematic core, with and without KLU, gave the same 33,646 time points and the same err_pf (0.000552 pF),
-idd_ma (0.502393), vcl_spread_uv (34.894) and out_peak_v (2.080743); the factorisation took 16.7 s against
+Two runs by hand on the schematic core, with and without KLU, gave the same 33,646 time points and the same
+err_pf (0.000552 pF), idd_ma (0.502393), vcl_spread_uv (34.894) and out_peak_v (2.080743); the factorisation took 16.7 s against
 29.1 s. The redesign of the switches changes the circuit, so its figures are judged by the rows and not against
 the old ones: err_pf at this point went from 0.000162 to 0.000664 pF and the supply current from 0.476 to
 0.513 mA. `make tolerance` reruns the point at reltol 1e-5 and reads err_pf 0.000629 pF, 0.000035 pF from the
