@@ -390,6 +390,40 @@ def switch_frame(cell, width, height, rail, enable, control, gate):
     riser(cell, tie_x + 0.5, y + finger - 1.0, rail + 1.0, [rail + 1.0])
 
 
+def control_wiring(cell, rows, x, ready_y, ready_end):
+    """Risers of the enable inverter, latch, ready lane and drivers, shared by both switch cells at the x given."""
+    nmos, pmos, enable, tg_n = rows
+
+    # ENABLE
+    riser(cell, x["en_n"], nmos.tracks["en_n"], enable.tracks["en_n"], [nmos.tracks["en_n"], enable.tracks["en_n"]])
+    riser(cell, x["en"], nmos.gate_tracks["en"], enable.gate_tracks["en"],
+          [nmos.gate_tracks["en"], enable.gate_tracks["en"]])
+    riser(cell, x["gate en_n"], nmos.gate_tracks["en_n"], enable.tracks["en_n"],
+          [nmos.gate_tracks["en_n"], enable.tracks["en_n"]])
+
+    # LATCH
+    riser(cell, x["open_n"], nmos.tracks["open_n"], pmos.gate_tracks["open_n"],
+          [nmos.tracks["open_n"], pmos.gate_tracks["open_n"]])
+    riser(cell, x["close_n"], nmos.tracks["close_n"], pmos.tracks["close_n"],
+          [nmos.tracks["close_n"], pmos.gate_tracks["close_n"], pmos.tracks["close_n"]])
+    riser(cell, x["load open_n"], pmos.gate_tracks["open_n"], pmos.tracks["open_n"],
+          [pmos.gate_tracks["open_n"], pmos.tracks["open_n"]])
+    riser(cell, x["gate close_n"], nmos.gate_tracks["close_n"], pmos.gate_tracks["close_n"],
+          [nmos.gate_tracks["close_n"], pmos.gate_tracks["close_n"]])
+    riser(cell, x["gate open_n"], nmos.gate_tracks["open_n"], pmos.gate_tracks["open_n"],
+          [nmos.gate_tracks["open_n"], pmos.gate_tracks["open_n"]])
+
+    # READY
+    # ready reaches the left edge on a lane under the PMOS gates, because por holds the gate track there.
+    rect(cell, "Metal2", 0, ready_y - 0.25, ready_end, ready_y + 0.25)
+    riser(cell, x["ready"], nmos.gate_tracks["ready"], ready_y, [nmos.gate_tracks["ready"], ready_y])
+
+    # DRIVERS
+    riser(cell, x["ngate"], nmos.tracks["ngate"], pmos.tracks["ngate"],
+          [nmos.tracks["ngate"], tg_n.gate_tracks["ngate"], pmos.tracks["ngate"]])
+    riser(cell, x["pgate"], nmos.tracks["pgate"], pmos.tracks["pgate"], [nmos.tracks["pgate"], pmos.tracks["pgate"]])
+
+
 def switch_large():
     """Draws cvc_switch_l; returns the cell, its outline and its ports as {net: (metal, x, y)}, unlabelled."""
     cell = layout.create_cell("cvc_switch_l")
@@ -445,35 +479,12 @@ def switch_large():
     rect(cell, "ThickGateOx", p_x + pmos.width, p_y - 1.0, tg_n_x, p_y + 6.62)
     rect(cell, "ThickGateOx", tg_n_x + tg_n.width, tg_y + 1.0, tg_p_x, tg_y + 22.62)
 
-    # ENABLE
-    riser(cell, 4.3, nmos.tracks["en_n"], enable.tracks["en_n"], [nmos.tracks["en_n"], enable.tracks["en_n"]])
-    riser(cell, 5.0, nmos.gate_tracks["en"], enable.gate_tracks["en"],
-          [nmos.gate_tracks["en"], enable.gate_tracks["en"]])
-    riser(cell, 8.3, nmos.gate_tracks["en_n"], enable.tracks["en_n"],
-          [nmos.gate_tracks["en_n"], enable.tracks["en_n"]])
-
-    # LATCH
-    riser(cell, 6.8, nmos.tracks["open_n"], pmos.gate_tracks["open_n"],
-          [nmos.tracks["open_n"], pmos.gate_tracks["open_n"]])
-    riser(cell, 13.0, nmos.tracks["close_n"], pmos.tracks["close_n"],
-          [nmos.tracks["close_n"], pmos.gate_tracks["close_n"], pmos.tracks["close_n"]])
-    riser(cell, 15.5, pmos.gate_tracks["open_n"], pmos.tracks["open_n"],
-          [pmos.gate_tracks["open_n"], pmos.tracks["open_n"]])
-    riser(cell, 16.4, nmos.gate_tracks["close_n"], pmos.gate_tracks["close_n"],
-          [nmos.gate_tracks["close_n"], pmos.gate_tracks["close_n"]])
-    riser(cell, 21.9, nmos.gate_tracks["open_n"], pmos.gate_tracks["open_n"],
-          [nmos.gate_tracks["open_n"], pmos.gate_tracks["open_n"]])
-
-    # READY
-    # ready reaches the left edge on a lane under the PMOS gates, because por holds the gate track there.
+    # CONTROL WIRING
     ready_y = p_y - 0.5
-    rect(cell, "Metal2", 0, ready_y - 0.25, 14.35, ready_y + 0.25)
-    riser(cell, 14.2, nmos.gate_tracks["ready"], ready_y, [nmos.gate_tracks["ready"], ready_y])
-
-    # DRIVERS
-    riser(cell, 17.7, nmos.tracks["ngate"], pmos.tracks["ngate"],
-          [nmos.tracks["ngate"], tg_n.gate_tracks["ngate"], pmos.tracks["ngate"]])
-    riser(cell, 20.9, nmos.tracks["pgate"], pmos.tracks["pgate"], [nmos.tracks["pgate"], pmos.tracks["pgate"]])
+    control_wiring(cell, (nmos, pmos, enable, tg_n),
+                   {"en_n": 4.3, "en": 5.0, "gate en_n": 8.3, "open_n": 6.8, "close_n": 13.0, "load open_n": 15.5,
+                    "gate close_n": 16.4, "gate open_n": 21.9, "ready": 14.2, "ngate": 17.7, "pgate": 20.9},
+                   ready_y, 14.35)
 
     # INPUT SIDE TO THE LEFT EDGE
     a_x, a_y = 25.2, tg_n.tracks["a"]
@@ -540,34 +551,12 @@ def switch_small():
     # The rows' ThickGateOx would leave a gap under 0.86 um here (TGO.e), so it is closed across it.
     rect(cell, "ThickGateOx", tg_n_x + tg_n.width, tg_y + 1.0, tg_p_x, tg_y + 6.62)
 
-    # ENABLE
-    riser(cell, 4.3, nmos.tracks["en_n"], enable.tracks["en_n"], [nmos.tracks["en_n"], enable.tracks["en_n"]])
-    riser(cell, 5.0, nmos.gate_tracks["en"], enable.gate_tracks["en"],
-          [nmos.gate_tracks["en"], enable.gate_tracks["en"]])
-    riser(cell, 8.3, nmos.gate_tracks["en_n"], enable.tracks["en_n"],
-          [nmos.gate_tracks["en_n"], enable.tracks["en_n"]])
-
-    # LATCH
-    riser(cell, 6.9, nmos.tracks["open_n"], pmos.gate_tracks["open_n"],
-          [nmos.tracks["open_n"], pmos.gate_tracks["open_n"]])
-    riser(cell, 14.3, nmos.tracks["close_n"], pmos.tracks["close_n"],
-          [nmos.tracks["close_n"], pmos.gate_tracks["close_n"], pmos.tracks["close_n"]])
-    riser(cell, 16.75, pmos.gate_tracks["open_n"], pmos.tracks["open_n"],
-          [pmos.gate_tracks["open_n"], pmos.tracks["open_n"]])
-    riser(cell, 16.1, nmos.gate_tracks["close_n"], pmos.gate_tracks["close_n"],
-          [nmos.gate_tracks["close_n"], pmos.gate_tracks["close_n"]])
-    riser(cell, 20.6, nmos.gate_tracks["open_n"], pmos.gate_tracks["open_n"],
-          [nmos.gate_tracks["open_n"], pmos.gate_tracks["open_n"]])
-
-    # READY
+    # CONTROL WIRING
     ready_y = p_y - 0.5
-    rect(cell, "Metal2", 0, ready_y - 0.25, 13.65, ready_y + 0.25)
-    riser(cell, 13.5, nmos.gate_tracks["ready"], ready_y, [nmos.gate_tracks["ready"], ready_y])
-
-    # DRIVERS
-    riser(cell, 18.3, nmos.tracks["ngate"], pmos.tracks["ngate"],
-          [nmos.tracks["ngate"], tg_n.gate_tracks["ngate"], pmos.tracks["ngate"]])
-    riser(cell, 21.4, nmos.tracks["pgate"], pmos.tracks["pgate"], [nmos.tracks["pgate"], pmos.tracks["pgate"]])
+    control_wiring(cell, (nmos, pmos, enable, tg_n),
+                   {"en_n": 4.3, "en": 5.0, "gate en_n": 8.3, "open_n": 6.9, "close_n": 14.3, "load open_n": 16.75,
+                    "gate close_n": 16.1, "gate open_n": 20.6, "ready": 13.5, "ngate": 18.3, "pgate": 21.4},
+                   ready_y, 13.65)
 
     ports = {"a": ("Metal2", width - 0.3, tg_p.tracks["a"]), "b": ("Metal2", width - 0.3, tg_p.tracks["b"]),
              "vss": ("Metal2", 0.3, nmos.tracks["vss"]), "vdd": ("Metal2", 0.3, rail + 1.0),
