@@ -139,8 +139,8 @@ environment).
 A channel run's cost is the evaluation of the kit's PSP transistors at every Newton iteration: about 80 % of a
 run is ngspice's matrix load, about 5 us a device and iteration here, and most iterations fall in the first 10 ns
 after each switching edge. The extraction splits every finger of the drawn core into a device of its own. Every
-figure below is user CPU from `/usr/bin/time` around one `signoff sim` (the core's extraction included) on the
-8-core machine, the before runs beside one or two other runs and the after runs each pinned to a core of its own
+figure below is user CPU from `/usr/bin/time` around one `signoff sim` run by hand on the extracted core (the
+extraction included), before at commit e1d3156 and after at 4b7621a, on the 8-core machine, the before runs beside one or two other runs and the after runs each pinned to a core of its own
 while other work used the remaining cores; the time points are the rows that the bench writes at every accepted
 point.
 
