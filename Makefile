@@ -6,8 +6,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/cvc.toml
 CORES ?= $(shell nproc)
 
-.PHONY: all rtl sim test signoff check records cp1-sweep clamp-kick powerup overrange offset switch buffer-step crossings \
-  mismatch stress reference-swap linearity sensor-route tolerance power-on slow-lead schematic-core clean
+.PHONY: all rtl flow sim test signoff check records cp1-sweep clamp-kick powerup overrange offset switch buffer-step crossings \
+  mismatch stress reference-swap linearity model-linearity datasheet-runs plots sensor-route tolerance power-on slow-lead schematic-core clean
 
 all: rtl
 
@@ -17,6 +17,10 @@ rtl: build/rtl/cvc_sequencer.vvp
 build/rtl/cvc_sequencer.vvp: rtl/cvc_sequencer.sv benches/cvc_sequencer_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ benches/cvc_sequencer_cosim.sv rtl/cvc_sequencer.sv
+
+# The sequencer through the kit's OpenROAD flow, with its slack and violations.
+flow:
+	flow/seq_flow.sh
 
 # MAIN JOB
 # One reading of the default sensor (10 pF behind 300 pF of lead) at the typical corner.
@@ -47,7 +51,7 @@ check: test signoff
 # RECORDED RUNS
 # Each writes doc/records/NAME.txt, which is committed; failures are recorded as they come.
 records: cp1-sweep clamp-kick powerup overrange offset switch buffer-step crossings mismatch stress reference-swap \
-  linearity sensor-route tolerance power-on slow-lead schematic-core
+  linearity model-linearity sensor-route tolerance power-on slow-lead schematic-core
 
 CROSSINGS := benches/crossings.toml
 CROSS_CORNERS := ss_cold,ff_hot_low,ss_hot,ss_bcs_low,ss_bcs_high,ff_wcs_low,ff_wcs_high
@@ -136,6 +140,28 @@ linearity: rtl
 	$(SIGNOFF) sim $(CONFIG) channel --corner fast $(CHANNEL_AT) --at cx=5p,10p,20p,30p -j 4 --out build/records/linearity \
 	  | tools/record "make linearity" > doc/records/linearity.txt
 	$(PYTHON) -m cvc.runs linearity build/records/linearity/spec/channel/fast_* >> doc/records/linearity.txt
+
+# The model's deviation from a straight line against the transistor channel's, both at 5, 10, 20 and 30 pF at tt.
+model-linearity: rtl
+	mkdir -p doc/records
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt $(CHANNEL_AT) --at cx=5p,10p,20p,30p -j 4 --out build/records/model_linearity \
+	  | tools/record "make model-linearity" > doc/records/model_linearity.txt
+	$(PYTHON) -m cvc.runs linearity build/records/model_linearity/spec/channel/tt_* >> doc/records/model_linearity.txt
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --at cp1=300p --at cp2=150p --at slow=0 -j 1 \
+	  --out build/records/model_linearity_model >> doc/records/model_linearity.txt
+
+# The runs that the datasheet's curves are drawn from: readings at slow (tt and fast come from model-linearity and
+# linearity), both loops at tt, and the model at the three corners.
+datasheet-runs: rtl
+	mkdir -p doc/records
+	{ $(SIGNOFF) sim $(CONFIG) channel --corner slow $(CHANNEL_AT) --at cx=5p,10p,20p,30p -j 4 --out build/records/datasheet; \
+	  $(SIGNOFF) sim $(CONFIG) loop --corner tt --at cp1=300p --at cx=30p -j 1 --out build/records/datasheet_loop; \
+	  $(SIGNOFF) sim $(CONFIG) model --corner tt,slow,fast --at cp1=300p --at cp2=150p --at slow=0 -j 3 \
+	    --out build/records/datasheet_model; } | tools/record "make datasheet-runs" > doc/records/datasheet_runs.txt
+
+# Datasheet curves, from the runs of linearity, model-linearity and datasheet-runs.
+plots:
+	build/venv/bin/python doc/plots/datasheet.py
 
 # 50 fF more to ground on the sensor route alone reads as 50 fF more sensor.
 sensor-route: rtl

@@ -134,6 +134,13 @@ foreach mode 0 1
       let magnitude = mag(loop)
       let phase = 180/pi*cph(loop)
       let f = real(frequency)
+      set wr_singlescale
+      set wr_vecnames
+      if $mode = 0
+        wrdata loop_gain_selected.txt magnitude phase
+      else
+        wrdata loop_gain_reset.txt magnitude phase
+      end
       let count = length(magnitude)
       let k = 1
       let found = 0

@@ -196,3 +196,33 @@ Power-up with VDD well ahead of VDDD stopped as VDDD came up
   VDDD ramped, with 'timestep too small' in the sensor pad's diodevdd_2kv at tt, slow and fast. Its cause in
   those cells was not traced. With the cells rebuilt on vdrv every run of ``make powerup`` reaches its end, in
   both supply orders at every corner.
+
+Park3 opened for one clock at every start of the sequence
+  The sequencer's testbench found that park3 left the safe set for one clock at clock 0 of the first step R after
+  each reset release (seq_check read 5 failures). The outgoing park was opened at clock 0 of step R whether or
+  not its select had been closed. A park now opens only for the clock after its own select opens, and
+  seq_check reads 0.
+
+A power-up reset released before the first clock edge left the step counter unknown
+  The release loads the step counter from the slow pin's synchroniser, which had no reset, so in Icarus the
+  second testbench instance, released before any clock edge, read 37,430 unknown output bits. The synchroniser
+  is now cleared in reset.
+
+The model's step runs read 8 % settling residuals at the fast corner
+  The first step bench held its output's operating point with a slow servo (1000 F) that also supplied the
+  summing node's leakage. Its operating point needs ngspice's transient fallback, which cannot settle such a
+  servo, and at the fast corner the output started 0.74 V off and ramped at 16 mV/us. The step bench now
+  starts as a period does, with rst and the park closed, and reads the settled level back along the leakage
+  drift. Its supplies and levels also ramp from zero, because the fallback failed outright at tt and 3.0 V
+  with 30 pF. The fast model then reads lambda 1.3e-6.
+
+The loop noise bench integrated below 30 kHz
+  With the summing node held by a resistor to the output, or by a slow servo, the bench's gain from the level to
+  the output and its output noise rose as 1/f below about 30 kHz, well above any leakage that the channel can
+  hold. The cause was not traced. The model takes the bench's figures from 30 kHz up, holds the gain there
+  below, and extends the loop's own noise down as flicker noise.
+
+A singular-matrix warning voided model runs
+  The model's first failure test read every ngspice line with 'singular matrix' as a failure. ngspice prints it
+  for a PSP noise node in the channel deck, whose run is sound, and the first agreement run stopped on it. The
+  model benches now void a run on ngspice's error, abort and time-step messages, as the sign-off does.

@@ -29,7 +29,11 @@ module cvc_sequencer (
     if (!rst_n) release_sync <= 2'b00;
     else release_sync <= {release_sync[0], 1'b1};
 
-  always_ff @(posedge clk) slow_sync <= {slow_sync[0], slow};
+  // Cleared in reset, because count is loaded from slow_taken after release, and a power-up reset released
+  // before the first clock edge would otherwise leave count unknown.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) slow_sync <= 2'b00;
+    else slow_sync <= {slow_sync[0], slow};
 
   assign running = release_sync[1];
   assign slow_taken = slow_sync[1];
@@ -74,14 +78,12 @@ module cvc_sequencer (
   // DECODE OF THE COMING CLOCK
   logic [9:0] next_ctl;
   logic next_sample;
-  logic [1:0] previous;
   logic next_high;
 
   assign next_high = next_step[0];  // steps 1 and 3 are at V_H
 
   always_comb begin
     next_ctl = '0;
-    previous = next_period == 2'd0 ? 2'd2 : next_period - 2'd1;
 
     // Excitation pairs open on clock 0 and the new side closes on clock 1.
     if (next_count != 8'd0) begin
@@ -91,10 +93,12 @@ module cvc_sequencer (
 
     next_ctl[RST] = next_step == STEP_R && next_count >= RESET_ON && next_count <= RESET_OFF;
 
+    // A park stays open for the clock after its own select opens. No select is closed in the safe set, so every
+    // park stays closed when the sequence starts.
     for (int input_index = 0; input_index < 3; input_index++) begin
       logic current, outgoing;
       current = next_period == 2'(input_index);
-      outgoing = previous == 2'(input_index) && next_step == STEP_R && next_count == 8'd0;
+      outgoing = ctl[SEL+input_index];
       next_ctl[SEL+input_index] = current && !(next_step == STEP_R && next_count < SELECT_CLOSE);
       next_ctl[PARK+input_index] = !(current && !(next_step == STEP_R && next_count < PARK_OPEN)) && !outgoing;
     end
@@ -109,10 +113,12 @@ module cvc_sequencer (
   end
 
   // OUTPUT REGISTERS
-  // Every switch opens at once on reset entry, and the safe set closes on the next clock and stays closed
-  // until the sequence starts again.
+  // Every switch opens at once on reset entry, and the safe set closes on the second clock edge after entry and
+  // stays closed until the sequence starts again. One edge is not enough, because it can come 1 ns after entry and
+  // the drivers take 10 to 20 ns to open a switch. ctl_q stays open while the synchroniser runs, so that a reset
+  // shorter than a clock does not close the safe set on the first edge.
   logic [9:0] ctl_q;
-  logic safe_q;
+  logic stopped_q, safe_q;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -120,7 +126,7 @@ module cvc_sequencer (
       sample <= 1'b0;
       phase <= 2'd0;
     end else if (!running) begin
-      ctl_q <= SAFE;
+      ctl_q <= '0;
       sample <= 1'b0;
       phase <= 2'd0;
     end else begin
@@ -129,7 +135,13 @@ module cvc_sequencer (
       phase <= next_period;
     end
 
-  always_ff @(posedge clk) safe_q <= !running;
+  // Neither flop has a reset, because both must load during reset. The safe set is unknown from power-up to the
+  // second clock edge. safe_q also takes !running directly, so that the safe set opens on the first edge of running
+  // and not one clock later.
+  always_ff @(posedge clk) begin
+    stopped_q <= !running;
+    safe_q <= !running && stopped_q;
+  end
 
   assign ctl = ctl_q | (safe_q ? SAFE : '0);
 

@@ -61,7 +61,7 @@ The sequencer (rtl/cvc_sequencer.sv) has the ports below.
 | Signal | Direction | Description |
 |---|---|---|
 | clk | input | 10 MHz |
-| rst_n | input | asynchronous assert, synchronous release; on entry every switch opens and exc_l, rst and park1..3 close one clock later |
+| rst_n | input | asynchronous assert, synchronous release; on entry every switch opens and exc_l, rst and park1..3 close at the second clock edge after it; hold it low for three clock edges at power-up |
 | slow | input | 200-clock (20 us) steps when high, 50-clock (5 us) when low; taken at the start of a round |
 | ctl[9:0] | output | clamp, park3, park2, park1, sel3, sel2, sel1, rst, exc_h, exc_l (bit 9 to 0) |
 | sample | output | ADC strobe, one clock at clock 32 (slow 133) of every step |
