@@ -214,7 +214,10 @@ The model's step runs read 8 % settling residuals at the fast corner
   servo, and at the fast corner the output started 0.74 V off and ramped at 16 mV/us. The step bench now
   starts as a period does, with rst and the park closed, and reads the settled level back along the leakage
   drift. Its supplies and levels also ramp from zero, because the fallback failed outright at tt and 3.0 V
-  with 30 pF. The fast model then reads lambda 1.3e-6.
+  with 30 pF. During that ramp the sensor node and V+ float while the power-on clear holds every switch open,
+  and in the first CI run they went past the rails and stopped the slow and stretch step runs in the sensor
+  pad's diodes. The bench now holds them to the shield and to V_L until 8.5 us, before rst opens, and every
+  model run at the three corners reaches its end.
 
 The loop noise bench integrated below 30 kHz
   With the summing node held by a resistor to the output, or by a slow servo, the bench's gain from the level to

@@ -82,6 +82,13 @@ XCF20 sum out cap_cmim w=40.77u l=40.77u
 Xcds out cds_out vcl clamp vdd vddd 0 vdrv por ready cvc_cds
 Cadc cds_out 0 2p
 
+* RAMP HOLDS
+* While the power-on clear holds every switch open, the sensor node and V+ float, and during the ramp they
+* went past the rails and stopped the run in the sensor pad's diodes. Until 8.5 us, before rst opens, these
+* hold them to the shield and to V_L through 1 kohm; after it they carry no current.
+Bhold_sensor sen shield I = time < 8.5u ? (V(sen) - V(shield))*1m : 0
+Bhold_plus vplus vl I = time < 8.5u ? (V(vplus) - V(vl))*1m : 0
+
 * SENSOR, LEAD AND SHIELD LOAD
 * The shield carries C_p2 and about 35 pF of parked references.
 Xsensor_pad sen vdd 0 cvc_padload

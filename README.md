@@ -105,6 +105,62 @@ The CI run was `.ci/run` on a clean clone of commit 4b7621a with an empty HOME, 
 is SIGNOFF OPEN for cvc (every failing row is on the pending list) and SIGNOFF PASS for cvc_core, whose planted
 layout fault is caught by LVS. In its channel runs no switch pair could conduct together (overlap_ns = 0).
 
+## The model
+
+`cvc/model.py` computes one reading the way the channel makes it. For each step it solves charge conservation on
+the summing node, C_f dout = (C + C_f) dV+ - (C + C_p1 + C_f) de, where e is the op-amp's error voltage at
+the output level and common mode of that step. It adds the settling residual at the strobe and the output left
+by the clamp kick at the clamp's opening, and moves the ADC node with the CDS gain at its own level. P, M and
+C_x,cal come from the measurement code itself (`cvc.measure`). Over three rounds the history from one period to
+the next is kept, because the kick of step R depends on the previous signal.
+
+Its parameters come from block runs that the `model` bench makes at the corner it runs at, through the
+sign-off's models and netlists (the core's extraction included). The decks are in `benches/model`:
+
+| Block run | What the model takes from it |
+|---|---|
+| opamp_dc | error voltage against output level (0.3 to 2.7 V) at common mode V_L and V_H, from a DC sweep |
+| step | settling residual at the strobe after an up and a down step, and the clamp-kick residue, at 5 and 30 pF (linear in C between) |
+| cds_cv | CDS gain against the ADC node's level (0.1 to 3.5 V), and C_cds from its units |
+| injection | the clamp's injection onto the ADC node at V_CL and 0.2 V either side |
+| levels | V_L, V_H and V_CL, their slopes against VDD, and their .noise densities |
+| noise_loop | the loop's own output noise and the gain from the level to the output, for 5 pF, C_x and 30 pF |
+| resistor_noise | a check that an rppd unit makes 4kTR in .noise (the run fails otherwise) |
+
+The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. Each source is
+weighted by where it enters a reading: the output at every strobe and clamp opening (op-amp, switches, bias,
+and the levels through the loop), V_CL at each clamp opening, and kT/C of the ADC node at each opening. The
+weights come from P and from the calibration's sensitivity to M_1, M_2 and M_x, and the variance is the integral
+of the weighted spectrum over frequency, for 16 periods of each signal. The loop's noise bench departs from the
+switched loop below 30 kHz (doc/failures.rst), so below that the gain is held and the loop's noise continues as
+flicker noise. The loop's noise runs are made at 3.0 V only, where the noise row stands.
+
+The model also prints the drift that one reading tolerates for 0.01 pF of error: a drift of V_CL that is linear
+over the reading cancels within each period, while a drift of V_H against V_L does not cancel across a round.
+
+The `agree` bench runs the same block runs and two channel runs of its own (10 and 30 pF, the channel bench with
+the sign-off's netlists), and prints the largest difference between the model's error and the transistors'.
+
+## The sequencer
+
+`benches/cvc_sequencer_tb.sv` checks rtl/cvc_sequencer.sv on every clock against a reference model of the
+sequence and against each timing rule: break-before-make in every pair and on reset entry (at least one clock),
+rst never closed while an input is selected, the clamp open in the clock before every excitation edge, one strobe
+a step, and the phase code. It runs fast and slow rounds, the slow pin changed in mid-round, and rst_n asserted
+in an H step, in step R and with a select closed, also 1 ns before a clock edge and for less than a clock. The
+reset test counts output bits that are unknown in Icarus from the second clock edge of a power-up reset on
+(safe_q and stopped_q, which must load during reset, have no reset). `benches/seq_bench.sh` prints failures and
+unknown_outputs.
+
+`make flow` runs the sequencer alone through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) on one
+thread, from synthesis to the finished layout, and then times the final database with its extracted parasitics.
+The die is 115 by 115 um with an 80 by 80 um core. The flow repairs the kit's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners in one run, the only 1.2 V corners that the kit has. Its SDC sets the 100 ns
+clock and a 5 % derate on every cell and net delay (early 0.95, late 1.05), and gives 20 ns budgets to the host
+inputs and to the outputs. Setup slack is taken at the slow corner and hold slack at the fast corner. A
+violation is a DRC marker left by the detailed router, an open net, a net that breaks the antenna rule, or an
+error of the kit's minimal KLayout deck on the final GDS (its density rules are left to the chip's fill).
+
 ## Placing the IP
 
 - The sensor pin must use a pad built as cvc_padload (the kit's bond pad with diodevdd_2kv and diodevss_2kv), as
@@ -119,20 +175,25 @@ layout fault is caught by LVS. In its channel runs no switch pair could conduct 
 ## Using it
 
     make sim      # one reading of the default sensor (10 pF behind 300 pF) at the typical corner
-    make check    # the measurement tests and the whole sign-off, as CI runs them
+    make flow     # the sequencer through the OpenROAD flow, with its slack and violations
+    make check    # the measurement and model tests and the whole sign-off, as CI runs them
+    make plots    # the datasheet's curves, from the runs of linearity, model-linearity and datasheet-runs
 
 `make sim` prints cx_cal_pf, the calibrated reading, and err_pf. `make records` reruns the recorded design
 checks under `doc/records`: clamp kick, C_p1 sweep, power-up in both supply orders, power-on with VDDD held at
 zero, over-range, op-amp offset over mismatch, switches, buffer step, the crossing corners, mismatch, gate stress,
-the reference swap, linearity, the sensor route, tolerance, slow mode at the standard lead and the schematic
-column of the results. They take several CPU hours.
+the reference swap, linearity, the model against the transistors' linearity, the datasheet's runs, the sensor
+route, tolerance, slow mode at the standard lead and the schematic column of the results. They take several CPU
+hours.
 
 The project needs the sign-off command `signoff`, which runs the benches at every corner and holds each figure
 to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. While parts of the
-specification are still open (they are listed in `signoff/pending`, which `make check` prints at its end), the verdict is SIGNOFF
-OPEN. It also needs ngspice 45 with the kit's OSDI models, Icarus Verilog 13 with libvvp (for ngspice's
-d_cosim), KLayout with its Python module (the core's layout), the IHP SG13G2 kit under PDK_ROOT, and Python 3 with NumPy (`.ci/run` installs NumPy into a private
-environment).
+specification are still open (they are listed in `signoff/pending`, which `make check` prints at its end), the
+verdict is SIGNOFF OPEN. It also needs ngspice 45 with the kit's OSDI models, Icarus Verilog 13 with libvvp (for
+ngspice's d_cosim and the sequencer's testbench), KLayout with its Python module (the core's layout and the flow's
+DRC), OpenROAD, Yosys with read_slang and OpenROAD-flow-scripts under FLOW_HOME (the sequencer's flow), the IHP
+SG13G2 kit under PDK_ROOT, and Python 3. `.ci/run` installs NumPy and matplotlib (for `make plots` only) into a
+private environment.
 
 ## CPU time
 
