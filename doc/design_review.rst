@@ -100,8 +100,8 @@ from its schematic; figures older than that say so.
        ready, see D6 and D7), and on reset entry the sequencer opens every switch and closes the safe set one
        clock later.
      - The channel bench prints overlap_ns, the time any pair could conduct together; ``make powerup`` runs
-       it with either supply 20 us ahead at every corner. overlap_ns is 0 in every channel run of CI; ``make powerup`` records both supply orders. The Icarus case with rst_n asserted
-       mid-step waits for the sequencer's bench.
+       it with either supply 20 us ahead at every corner. overlap_ns is 0 in every channel run of CI; ``make powerup`` records both supply orders. The sequencer's testbench asserts rst_n in mid-step
+       (seq_check, see Q6 and Q7).
    * - N3
      - Gate stress at 3.6 V on the shifters and drivers.
      - serious (was rated minor)
@@ -124,7 +124,8 @@ from its schematic; figures older than that say so.
      - The model must take gain, slewing, injection and CDS capacitance against signal level from block
        runs, and its deviation from the line must be compared with transistor runs at 5, 10, 20 and 30 pF
        in a recorded make target.
-     - Not built: the model is on the pending list with this rule.
+     - See Q1 below: the model takes each of them from block runs at the corner, and ``make model-linearity``
+       compares it with the transistors.
 
 Review of the first landing
 ---------------------------
@@ -297,3 +298,80 @@ transistors between vss and vdrv, with the shared power-on clear (por, and its i
        threshold near 0.7 V, so a latch is never pulled both ways (doc/failures.rst).
      - ``make powerup``: with either supply 20 us ahead at tt, slow and fast, every run reaches its end with
        overlap_ns = 0 and reads 10 pF within 0.0012 pF.
+
+Review of the model and the sequencer
+-------------------------------------
+
+The model, its block runs, the agreement bench, the sequencer's testbench and its flow were read against the
+rows they feed and run at the three corners. These cases came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - Q1
+     - S2 made concrete. A model that takes one gain, one time constant and one injection passes the
+       nonlinearity row whatever the circuit does.
+     - serious
+     - The model takes the op-amp's error voltage against output level and common mode, the settling residual
+       and clamp-kick residue at 5 and 30 pF, the CDS gain against the ADC node's level and the clamp's
+       injection at three levels, each from a block run at the corner.
+     - ``make model-linearity`` at tt: the transistors' deviation from the line is LAMBDA_TRANSISTOR and the
+       model's LAMBDA_MODEL. Both are far inside 5e-4, and the model does not reproduce the transistors' bow,
+       whose cause is not in the model (not traced). The planted fault bias_reference_narrow makes the
+       op-amp settle short by an amount that depends on C, and the model's row fails at every corner.
+   * - Q2
+     - Noise sources that do not cancel: the two level buffers' flicker noise (V_L and V_H come from two
+       buffers), the divider taps, the V+ switch's resistance times the noise gain, kT/C on the ADC node at
+       every clamp opening, and the vcl buffer sampled at each opening.
+     - margin
+     - Each enters the model with its own transfer, from .noise of the level generator and of the loop, and is
+       weighted by where it is sampled in P and by the calibration's sensitivity to each M.
+     - CI, noise row at 3.0 V: NOISE_FIGURES. The largest share is the loop's own noise.
+   * - Q3
+     - Poly resistors silent in .noise would drop the divider's noise.
+     - minor
+     - The model bench runs one rppd unit in .noise and stops unless it makes 4kTR within a factor of 2.
+     - Every model run: 1.000 to 1.001 times 4kTR.
+   * - Q4
+     - Drift across a round. The rounds run C_ref1, C_ref2 and the sensor in turn, so a drift that is linear
+       over a round does not cancel as it does within a period.
+     - margin
+     - The model prints the error per drift rate. A linear drift of V_CL cancels within every period (its three
+       openings are evenly spaced). A drift of V_H against V_L does not.
+     - CI model runs: DRIFT_FIGURES (for 0.01 pF). The datasheet states it.
+   * - Q5
+     - The block benches' operating points need ngspice's transient fallback, which cost 14 s a run and once
+       failed; a slow servo in the step bench was left unsettled and read 8 % residuals at fast.
+     - margin
+     - The step bench starts as a period does (rst and park closed) after a supply ramp from zero, with its
+       floating nodes held until 8.5 us; the noise bench holds its output with a noiseless resistor. See
+       doc/failures.rst.
+     - Every model run of CI reaches its end at the three corners.
+   * - Q6
+     - The sequencer opened park3 for one clock at every start of the sequence, and left the step counter unknown
+       after a power-up reset released before the first clock edge.
+     - minor
+     - A park opens only for the clock after its own select opened, and the slow pin's synchroniser is cleared
+       in reset.
+     - seq_check and seq_reset in CI: 0 failures and 0 unknown outputs.
+   * - Q7
+     - Reset entry just before a clock edge. The safe set closed at the next edge, as little as 1 ns after every
+       switch opened, inside the 10 to 20 ns of the drivers, so a pair could conduct together.
+     - serious
+     - A second flop without reset (stopped_q) closes the safe set at the second clock edge after entry, at least
+       one clock after every switch opened. safe_q and stopped_q must load during reset, so they have no reset
+       and are unknown from power-up to the second edge; the host holds rst_n low for three edges.
+     - The testbench checks 100 ns from entry to the safe set and has a case 1 ns before an edge; the old
+       single-flop path fails it with 13 failures, the new one passes. The reset test counts unknown outputs
+       from the second edge on.
+   * - Q8
+     - The sequencer's timing at the flow's corners.
+     - minor
+     - ORFS repairs the kit's slow and fast Liberty corners in one run, with a 5 % derate.
+     - CI seq_flow: SEQ_FIGURES.

@@ -229,3 +229,12 @@ A singular-matrix warning voided model runs
   The model's first failure test read every ngspice line with 'singular matrix' as a failure. ngspice prints it
   for a PSP noise node in the channel deck, whose run is sound, and the first agreement run stopped on it. The
   model benches now void a run on ngspice's error, abort and time-step messages, as the sign-off does.
+
+Break-before-make on reset entry was not guaranteed
+  Every switch opened asynchronously when rst_n fell, but the safe set closed through safe_q, one flop loading
+  !running, so it could close at the very next edge, 1 ns later if rst_n fell just before it. A reset shorter
+  than a clock did the same through ctl_q, which loaded the safe set on the first edge after release. With
+  drivers taking 10 to 20 ns on both edges, a switch and its partner could conduct together. A second flop
+  (stopped_q, without reset, since both must load during reset) now closes the safe set at the second edge
+  after entry, and ctl_q stays open while the release synchroniser runs. The testbench checks at least 100 ns
+  from entry to the safe set, with a case 1 ns before an edge that the old path fails.
