@@ -321,10 +321,11 @@ rows they feed and run at the three corners. These cases came out of it.
      - The model takes the op-amp's error voltage against output level and common mode, the settling residual
        and clamp-kick residue at 5 and 30 pF, the CDS gain against the ADC node's level and the clamp's
        injection at three levels, each from a block run at the corner.
-     - ``make model-linearity`` at tt: the transistors' deviation from the line is LAMBDA_TRANSISTOR and the
-       model's LAMBDA_MODEL. Both are far inside 5e-4, and the model does not reproduce the transistors' bow,
-       whose cause is not in the model (not traced). The planted fault bias_reference_narrow makes the
-       op-amp settle short by an amount that depends on C, and the model's row fails at every corner.
+     - ``make model-linearity`` at tt: the transistors' deviation from the line is 7.3e-6 and the
+       model's 2.6e-7. Both are far inside 5e-4, and the model does not reproduce the transistors' bow,
+       whose cause is not in the model (not traced). A bias reference narrowed to 6.4 um (the op-amp at a fifth of its
+       current) leaves the output short at the strobe by more at 30 pF than at 5 pF, and the model reads 0.016
+       at tt and slow, but its fast step run stops, so it is not yet a planted fault (pending list).
    * - Q2
      - Noise sources that do not cancel: the two level buffers' flicker noise (V_L and V_H come from two
        buffers), the divider taps, the V+ switch's resistance times the noise gain, kT/C on the ADC node at
@@ -332,7 +333,8 @@ rows they feed and run at the three corners. These cases came out of it.
      - margin
      - Each enters the model with its own transfer, from .noise of the level generator and of the loop, and is
        weighted by where it is sampled in P and by the calibration's sensitivity to each M.
-     - CI, noise row at 3.0 V: NOISE_FIGURES. The largest share is the loop's own noise.
+     - CI, noise row at 3.0 V: 3.72 fF at tt, 4.27 fF at slow and 4.04 fF at fast. At slow the loop's own
+       noise gives 2.70 fF, each level 2.0 fF, vcl 1.65 fF and kT/C 0.32 fF.
    * - Q3
      - Poly resistors silent in .noise would drop the divider's noise.
      - minor
@@ -344,7 +346,8 @@ rows they feed and run at the three corners. These cases came out of it.
      - margin
      - The model prints the error per drift rate. A linear drift of V_CL cancels within every period (its three
        openings are evenly spaced). A drift of V_H against V_L does not.
-     - CI model runs: DRIFT_FIGURES (for 0.01 pF). The datasheet states it.
+     - CI model runs, for 0.01 pF: 3.3 to 4.7 mV/ms of V_H against V_L in fast mode (13 to 19 mV/ms
+       of supply), 0.83 to 1.2 mV/ms in slow mode at 1 nF. The datasheet states it.
    * - Q5
      - The block benches' operating points need ngspice's transient fallback, which cost 14 s a run and once
        failed; a slow servo in the step bench was left unsettled and read 8 % residuals at fast.
@@ -374,4 +377,13 @@ rows they feed and run at the three corners. These cases came out of it.
      - The sequencer's timing at the flow's corners.
      - minor
      - ORFS repairs the kit's slow and fast Liberty corners in one run, with a 5 % derate.
-     - CI seq_flow: SEQ_FIGURES.
+     - CI seq_flow: 78.0 ns of setup slack, 0.104 ns of hold slack and no violation. Hold is thin; the
+       flow's hold margin is the lever if it must grow.
+   * - Q9
+     - The loop bench's loop gain at tt (C_p1 300 pF, 30 pF selected) crosses unity at 48 kHz and the reset
+       follower's at 340 kHz, while the op-amp's GBW is 7 to 8 MHz and the model's step run of the same loop
+       settles with a 0.18 us time constant and no overshoot (crossover near 0.9 MHz).
+     - serious
+     - None yet. The probe's combination of its voltage and current ratios must be checked against an
+       independent break of the loop before its phase margins are trusted.
+     - Open (loop_probe on the pending list). ``make datasheet-runs`` writes the probe's loop gain.

@@ -238,3 +238,10 @@ Break-before-make on reset entry was not guaranteed
   (stopped_q, without reset, since both must load during reset) now closes the safe set at the second edge
   after entry, and ctl_q stays open while the release synchroniser runs. The testbench checks at least 100 ns
   from entry to the safe set, with a case 1 ns before an edge that the old path fails.
+
+The planted bias fault stopped the model's step runs
+  A narrowed source-bias reference (XMN2) was tried as the circuit fault that must move a model figure. At
+  3.2 um the model refused its periods (C_ref2 read below C_ref1), which the faults check takes as no figure.
+  At 6.4, 8, 8.8 and 12 um the step run stopped at one corner or another with 'timestep too small' in the
+  sensor pad's diode, and at 16 um the row still passed (lambda 1.9e-5). The step bench is not yet robust
+  against a slow op-amp, so the fault is on the pending list and its patch is not in the project.

@@ -91,8 +91,20 @@ Rows that are not met, or not built yet, are listed in `signoff/pending`.
 | buffer_pm: level buffer, 0 and 450 pF (no core in this bench) | >= 45 deg | | 63.8 deg | fast, 450 pF, 0.2 |
 | stretch_read: slow mode, C_p1 1 nF, C_p2 500 pF | <= 0.2 pF | not run | 0.00092 pF | tt |
 | stretch_buffer_pm: level buffer at 1.5 nF (no core in this bench) | >= 45 deg | | 46.8 deg | fast, 0.2 |
-| lambda, noise, agree, stretch_lambda | | | | model not built |
-| seq_check, seq_reset, seq_setup, seq_hold, seq_route | | | | sequencer bench and flow not built |
+| lambda: nonlinearity at 5 to 30 pF, C_p1 300 pF, model | <= 5e-4 | | 1.6e-6 (model) | slow |
+| noise: one calibrated reading at 3.0 V, model, estimate from .noise | <= 15 fF | | 4.27 fF (model) | slow |
+| agree: model against transistors at 10 and 30 pF | <= 0.03 pF | | 0.0015 pF | fast, 30 pF |
+| stretch_lambda: slow mode, C_p1 1 nF, model | <= 2e-4 | | 2.8e-6 (model) | fast |
+| seq_check: sequencer testbench failures | 0 | | 0 | |
+| seq_reset: outputs unknown after reset in Icarus | 0 | | 0 | |
+| seq_setup: setup slack at the slow corner, 5 % derate | >= 0 ns | | 78.0 ns | |
+| seq_hold: hold slack at the fast corner, 5 % derate | >= 0 ns | | 0.104 ns | |
+| seq_route: violations after detailed routing | 0 | | 0 | |
+
+The model's figures come from block runs on the extracted core (the model section below). The transistors'
+own deviation from a straight line is 7.3e-6 at tt (`make model-linearity`) and 6.5e-6 at fast
+(`make linearity`), against the model's 2.6e-7 and 1.3e-6. The sequencer's rows have no process corner: the
+flow times the kit's slow and fast Liberty corners in one run.
 
 `signoff run signoff/cvc_core.toml` checks the drawn core alone: no DRC error in the kit's KLayout deck, an LVS
 match of 72 devices and 21 ports, and the open-loop gain through the drawn core with rst and the selects open
