@@ -135,7 +135,7 @@ Results
 -------
 
 Extracted figures come from the CI run (``signoff run signoff/cvc.toml`` within ``.ci/run`` on a clean clone
-of commit d77a15e), with cvc_core from its capacitance extraction and every other block from its schematic.
+of commit a0204f6), with cvc_core from its capacitance extraction and every other block from its schematic.
 Schematic figures come from ``make schematic-core`` (the same benches with the core's schematic). Model figures
 come from the model bench of the same CI run, whose block runs use the extracted core. Each figure is the worst
 over the row's corners (tt 3.3 V 27 C, slow ss 3.0 V -20 C, fast ff 3.6 V 85 C) and points.
