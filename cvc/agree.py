@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -52,13 +51,7 @@ def channel_error(corner, sensor, cells):
         link.unlink()
     link.symlink_to(image)
     (folder / "run.sp").write_text(channel_deck(corner, sensor, cells))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    failure = block_runs.FAILURES.search(log)
-    if result.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit {result.returncode}"
-        raise measure.MeasurementError(f"channel run at {sensor * 1e12:g} pF failed ({reason}); see {folder / 'run.log'}")
+    block_runs.run_ngspice(folder, f"channel run at {sensor * 1e12:g} pF")
     reading, bench_sensor = runs.reading(folder)
     return reading.capacitance - bench_sensor
 
@@ -68,11 +61,10 @@ def main():
     if corner.slow:
         raise measure.MeasurementError("the agreement is judged in fast mode")
     blocks, _ = block_runs.run_all(corner, noise=False)
-    timing = model.Timing.of(False)
     cells = defined_cells(corner.netlist)
     differences = []
     for sensor in SENSORS:
-        model_error = model.reading(blocks, timing, sensor, corner.cp1) - sensor
+        model_error = model.reading(blocks, sensor, corner.cp1) - sensor
         transistor_error = channel_error(corner, sensor, cells)
         differences.append(abs(model_error - transistor_error))
         print(f"model_err_{sensor * 1e12:.0f}p_pf = {model_error * 1e12:.6f}")

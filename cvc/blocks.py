@@ -69,19 +69,24 @@ def simulate(corner, deck, name, parameters=None):
     lines += [f".param {key}={setting:g}" for key, setting in (parameters or {}).items()]
     lines += [f".include {DECKS / (deck + '.sp')}", ".end"]
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
+    CPU[name] = run_ngspice(folder, f"block run {name}")
+    return folder
+
+
+def run_ngspice(folder, what):
+    """ngspice on folder/run.sp, its log in folder/run.log; returns its user CPU seconds."""
     # ngspice takes the kit's models, its start-up lines and one thread from the sign-off's SPICE_USERINIT_DIR.
     if "SPICE_USERINIT_DIR" not in os.environ:
         raise measure.MeasurementError("SPICE_USERINIT_DIR is not set, so ngspice would start without the kit's models")
     spent = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    CPU[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - spent
     (folder / "run.log").write_text(log)
     failure = FAILURES.search(log)
     if result.returncode != 0 or failure:
         reason = failure.group(0).strip() if failure else f"exit {result.returncode}"
-        raise measure.MeasurementError(f"block run {name} failed ({reason}); see {folder / 'run.log'}")
-    return folder
+        raise measure.MeasurementError(f"{what} failed ({reason}); see {folder / 'run.log'}")
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - spent
 
 
 def rows(path, tag):

@@ -109,7 +109,7 @@ class Period:
     output_at_release: float  # after step 3, for the next period
 
 
-def period(blocks, timing, capacitance, cp1, previous_release):
+def period(blocks, capacitance, cp1, previous_release):
     """X0 to X3 of one period. Offset, reset and select injection fall before V0, so the period starts from the
     follower level at V_L."""
     low, _, clamp_level = blocks.levels
@@ -132,27 +132,27 @@ def period(blocks, timing, capacitance, cp1, previous_release):
     return Period(samples, settled, release)
 
 
-def levels_of_reading(blocks, timing, sensor, cp1, rounds=3):
+def levels_of_reading(blocks, sensor, cp1, rounds=3):
     """M of C_ref1, C_ref2 and the sensor from the last round, the rounds before it settling the history."""
     release = follower_level(blocks, blocks.levels[0])
     levels = None
     for _ in range(rounds):
         levels = []
         for capacitance in (*REFERENCES, sensor):
-            result = period(blocks, timing, capacitance, cp1, release)
+            result = period(blocks, capacitance, cp1, release)
             release = result.output_at_release
             levels.append(measure.period_value(result.samples))
     return levels
 
 
-def reading(blocks, timing, sensor, cp1):
-    level1, level2, level_x = levels_of_reading(blocks, timing, sensor, cp1)
+def reading(blocks, sensor, cp1):
+    level1, level2, level_x = levels_of_reading(blocks, sensor, cp1)
     return measure.calibrate(level1, level2, level_x, *REFERENCES)
 
 
-def nonlinearity(blocks, timing, cp1, sensors=(5e-12, 10e-12, 20e-12, 30e-12)):
+def nonlinearity(blocks, cp1, sensors=(5e-12, 10e-12, 20e-12, 30e-12)):
     from .runs import deviation_from_line
-    readings = [reading(blocks, timing, sensor, cp1) for sensor in sensors]
+    readings = [reading(blocks, sensor, cp1) for sensor in sensors]
     worst, _ = deviation_from_line(sensors, readings)
     return worst, dict(zip(sensors, readings))
 
@@ -190,6 +190,13 @@ def weights(timing, sensitivity, gain):
             output.append((time, signal, step, -share * gain * P_WEIGHTS[step + 1]))
             clamp.append((time, signal, step, share * P_WEIGHTS[step + 1]))
     return output, clamp
+
+
+def reading_weights(blocks, timing, sensor, cp1):
+    """The weights of one reading at this sensor, and the CDS gain at V_CL that they hold."""
+    gain = interpolate(blocks.cds_gain, blocks.levels[2])
+    output_rows, clamp_rows = weights(timing, sensitivities(levels_of_reading(blocks, sensor, cp1)), gain)
+    return output_rows, clamp_rows, gain
 
 
 def frequency_grid():
@@ -232,11 +239,7 @@ def below_floor(frequencies, density, flicker):
 
 def noise(blocks, timing, sensor, cp1):
     """rms noise of one calibrated reading, in farad, and the share of each source."""
-    levels = levels_of_reading(blocks, timing, sensor, cp1)
-    sensitivity = sensitivities(levels)
-    clamp_level = blocks.levels[2]
-    gain = interpolate(blocks.cds_gain, clamp_level)
-    output_rows, clamp_rows = weights(timing, sensitivity, gain)
+    output_rows, clamp_rows, gain = reading_weights(blocks, timing, sensor, cp1)
     frequencies = frequency_grid()
     signals = ("ref1", "ref2", "sensor")
 
@@ -260,10 +263,7 @@ def noise(blocks, timing, sensor, cp1):
 def drift_sensitivity(blocks, timing, sensor, cp1):
     """Error of one reading per V/s of a drift that is linear over the reading: of V_H against V_L (the
     excitation) and of V_CL. Within a period a linear drift cancels; across a round it does not."""
-    levels = levels_of_reading(blocks, timing, sensor, cp1)
-    sensitivity = sensitivities(levels)
-    gain = interpolate(blocks.cds_gain, blocks.levels[2])
-    output_rows, clamp_rows = weights(timing, sensitivity, gain)
+    output_rows, clamp_rows, _ = reading_weights(blocks, timing, sensor, cp1)
     follow = [1 + capacitance / blocks.cf for capacitance in (*REFERENCES, sensor)]
     excitation = sum(amount * follow[signal] * time for time, signal, step, amount in output_rows if HIGH_STEPS[step])
     clamp = sum(amount * time for time, signal, step, amount in clamp_rows)

@@ -22,12 +22,12 @@ def evaluate(corner):
                                        "noise would be missing")
     figures["resistor_noise_ratio"] = ratio
 
-    worst, readings = model.nonlinearity(blocks, timing, corner.cp1)
+    worst, readings = model.nonlinearity(blocks, corner.cp1)
     figures["lambda"] = abs(worst)
     for sensor, capacitance in readings.items():
         figures[f"reading_{sensor * 1e12:.0f}p_pf"] = capacitance * 1e12
     for sensor in (10e-12, 30e-12):
-        figures[f"err_{sensor * 1e12:.0f}p_pf"] = (model.reading(blocks, timing, sensor, corner.cp1) - sensor) * 1e12
+        figures[f"err_{sensor * 1e12:.0f}p_pf"] = (readings[sensor] - sensor) * 1e12
 
     if with_noise:
         rms, parts = model.noise(blocks, timing, corner.cx, corner.cp1)

@@ -245,3 +245,8 @@ The planted bias fault stopped the model's step runs
   At 6.4, 8, 8.8 and 12 um the step run stopped at one corner or another with 'timestep too small' in the
   sensor pad's diode, and at 16 um the row still passed (lambda 1.9e-5). The step bench is not yet robust
   against a slow op-amp, so the fault is on the pending list and its patch is not in the project.
+
+The loop bench stopped when it first wrote its loop gain
+  wrdata loop_gain_$mode.txt read 'mode.txt' as the name of a control variable, so the loop bench stopped with
+  'no such variable' in ``make datasheet-runs`` before CI ran it. The two files now have fixed names
+  (loop_gain_selected.txt and loop_gain_reset.txt), one in each branch of the mode.

@@ -35,21 +35,21 @@ class TransferTest(unittest.TestCase):
 class ReadingTest(unittest.TestCase):
     def test_ideal_channel_reads_its_sensor(self):
         for sensor in (5e-12, 10e-12, 20e-12, 30e-12):
-            reading = model.reading(ideal(), model.Timing.of(False), sensor, 300e-12)
+            reading = model.reading(ideal(), sensor, 300e-12)
             self.assertAlmostEqual(reading / sensor, 1, places=9)
 
     def test_period_value_is_twice_the_cds_step(self):
-        levels = model.levels_of_reading(ideal(gain=0.5), model.Timing.of(False), 10e-12, 300e-12)
+        levels = model.levels_of_reading(ideal(gain=0.5), 10e-12, 300e-12)
         self.assertAlmostEqual(levels[2], 2 * 0.5 * 0.825 * (1 + 10 / 50), places=9)
 
     def test_common_settling_residual_cancels(self):
-        reading = model.reading(ideal(settling=(-1e-3, -1e-3)), model.Timing.of(False), 10e-12, 300e-12)
+        reading = model.reading(ideal(settling=(-1e-3, -1e-3)), 10e-12, 300e-12)
         self.assertAlmostEqual(reading / 10e-12, 1, places=6)
 
     def test_uncommon_settling_bends_the_line(self):
         bent = ideal()
         bent.settling = {5e-12: (-1e-2, -1e-2), 30e-12: (-1e-3, -1e-3)}
-        worst, _ = model.nonlinearity(bent, model.Timing.of(False), 300e-12)
+        worst, _ = model.nonlinearity(bent, 300e-12)
         self.assertGreater(abs(worst), 1e-4)
 
 
