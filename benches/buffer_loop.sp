@@ -22,7 +22,9 @@ Vddd vddd 0 {vddd}
 
 * BIAS
 * 5 uA into a copy of the bias bank's reference diode.
-Ibias vdd vbuf 5u
+* Vbias_sense reads the bias current that the operating point actually carries.
+Ibias vdd bias_source 5u
+Vbias_sense bias_source vbuf 0
 XMB vbuf vbuf 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * LEVEL TAP
@@ -98,7 +100,9 @@ Xpark1 r1 shield park1 vdd vddd 0 vdrv por ready cvc_switch_s
 Xpark2 r2 shield park2 vdd vddd 0 vdrv por ready cvc_switch_s
 
 * ANALYSIS
-.save v(out) v(fb) i(Vprobe)
+.save v(out) v(fb) i(Vprobe) v(vbuf) i(Vbias_sense)
+* Every AC analysis keeps its operating point as a plot of its own, for the bias check.
+.options keepopinfo
 .control
 
 * OPERATING POINT
@@ -114,39 +118,62 @@ altermod diodevdd_mod cj0=0
 altermod diodevss_mod cj0=0
 
 * LOOP GAIN
+* The operating point that the first AC analysis keeps (keepopinfo) is checked before any figure: the bias
+* current within 1 % of 5 uA and the reference diode between 0.80 and 1.05 V (0.85 V at ff, 85 C to 0.99 V
+* at ss, -20 C). A point outside either window prints no margin.
 ac dec 40 100 1g
+set ac_plot = $curplot
 let voltage_ratio = -v(out)/v(fb)
-alter Vprobe acmag = 0
-alter Iprobe acmag = 1
-ac dec 40 100 1g
-let current_ratio = (1 - i(Vprobe))/i(Vprobe)
-let loop = (ac1.voltage_ratio*current_ratio - 1)/(ac1.voltage_ratio + current_ratio + 2)
-
-* UNITY CROSSING
-* Found by interpolation on the vectors, so that no stale measure can feed pm_deg.
-let magnitude = mag(loop)
-let phase = 180/pi*cph(loop)
-let f = real(frequency)
-let count = length(magnitude)
-let k = 1
-let found = 0
-while k < count
-  if found = 0
-    if magnitude[k] < 1
-      if magnitude[k-1] >= 1
-        let r = ln(magnitude[k-1])/(ln(magnitude[k-1]) - ln(magnitude[k]))
-        let ugf = exp(ln(f[k-1]) + r*(ln(f[k]) - ln(f[k-1])))
-        let crossing_phase = phase[k-1] + r*(phase[k] - phase[k-1])
-        let found = 1
+setplot previous
+set op_plot = $curplot
+setplot const
+let bias_ua = 1e6*{$op_plot}.vbias_sense#branch
+let vbuf_v = {$op_plot}.vbuf
+print bias_ua vbuf_v
+let biased = 0
+if bias_ua > 4.95
+  if bias_ua < 5.05
+    if vbuf_v > 0.8
+      if vbuf_v < 1.05
+        let biased = 1
       end
     end
   end
-  let k = k + 1
 end
-if found = 1
-  let pm_deg = 180 + crossing_phase
-  let ugf_khz = ugf/1e3
-  print pm_deg ugf_khz
+
+if biased = 1
+  alter Vprobe acmag = 0
+  alter Iprobe acmag = 1
+  ac dec 40 100 1g
+  let current_ratio = (1 - i(Vprobe))/i(Vprobe)
+  let loop = ({$ac_plot}.voltage_ratio*current_ratio - 1)/({$ac_plot}.voltage_ratio + current_ratio + 2)
+
+  * UNITY CROSSING
+  * Found by interpolation on the vectors, so that no stale measure can feed pm_deg.
+  let magnitude = mag(loop)
+  let phase = 180/pi*cph(loop)
+  let f = real(frequency)
+  let count = length(magnitude)
+  let k = 1
+  let found = 0
+  while k < count
+    if found = 0
+      if magnitude[k] < 1
+        if magnitude[k-1] >= 1
+          let r = ln(magnitude[k-1])/(ln(magnitude[k-1]) - ln(magnitude[k]))
+          let ugf = exp(ln(f[k-1]) + r*(ln(f[k]) - ln(f[k-1])))
+          let crossing_phase = phase[k-1] + r*(phase[k] - phase[k-1])
+          let found = 1
+        end
+      end
+    end
+    let k = k + 1
+  end
+  if found = 1
+    let pm_deg = 180 + crossing_phase
+    let ugf_khz = ugf/1e3
+    print pm_deg ugf_khz
+  end
 end
 .endc
 .end

@@ -23,7 +23,9 @@ Vddd vddd 0 {vddd}
 
 * BIAS
 * 5 uA into a copy of the bias bank's reference diode.
-Ibias vdd vbuf 5u
+* Vbias_sense reads the bias current that the operating point actually carries.
+Ibias vdd bias_source 5u
+Vbias_sense bias_source vbuf 0
 XMB vbuf vbuf 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * LEVEL TAP
@@ -96,7 +98,7 @@ Xpark1 r1 shield park1 vdd vddd 0 vdrv por ready cvc_switch_s
 Xpark2 r2 shield park2 vdd vddd 0 vdrv por ready cvc_switch_s
 
 * ANALYSIS
-.save v(out)
+.save v(out) v(vbuf) i(Vbias_sense)
 .control
 
 * OPERATING POINT
@@ -108,12 +110,32 @@ optran 0 0 0 10n 100u 0
 * STEP
 tran 1n 27u 0 5n
 
+* BIAS CHECK
+* At the transient's first point, which is the operating point: the bias current within 1 % of 5 uA and the
+* reference diode between 0.80 and 1.05 V (0.85 V at ff, 85 C to 0.99 V at ss, -20 C). A run outside either
+* window prints no settling.
+let bias_ua = 1e6*vbias_sense#branch[0]
+let vbuf_v = v(vbuf)[0]
+print bias_ua vbuf_v
+let biased = 0
+if bias_ua > 4.95
+  if bias_ua < 5.05
+    if vbuf_v > 0.8
+      if vbuf_v < 1.05
+        let biased = 1
+      end
+    end
+  end
+end
+
 * SETTLING
 * Read from a 1 ns grid, since meas keeps only six digits of the output.
-linearize v(out)
-let late = v(out)[7500]
-let final = mean(v(out)[25000,27000])
-let settle_uv = 1e6*abs(late - final)
-print settle_uv
+if biased = 1
+  linearize v(out)
+  let late = v(out)[7500]
+  let final = mean(v(out)[25000,27000])
+  let settle_uv = 1e6*abs(late - final)
+  print settle_uv
+end
 .endc
 .end

@@ -40,8 +40,10 @@ Vvddd vddd_source 0 pwl(0 0 {vddd_start + 1n} 0 {vddd_start + 5u} {vddd})
 Rvddd vddd_source vddd 1
 
 * BIAS CURRENT
-* The host's 10 uA source, with its own output resistance and pin capacitance.
-Ibias vdd ibias 10u
+* The host's 10 uA source, with its own output resistance and pin capacitance. Vbias_sense reads the current
+* that the run carries, for the bias check of cvc.channel_post.
+Ibias vdd ibias_source 10u
+Vbias_sense ibias_source ibias 0
 Rbias_source vdd ibias 50meg
 Cbias_pin ibias 0 2p
 
@@ -112,6 +114,7 @@ Rstress stress_flag 0 {1 + stress}
 * xsel1_pgate and so on; core_drawn = 0 reads the schematic's names (xrst.ngate) instead. Rcore carries the
 * choice into the control section.
 .save v(cds_out) v(sample) v(phase0) v(phase1) v(xdut.out) v(xdut.xopen.vcl) v(clamp) vvdd#branch v(vdd)
+.save v(ibias) i(Vbias_sense)
 .save v(xdut.sum) v(xdut.xopen.r1) v(xdut.xopen.r2) v(sen) v(shield) v(xdut.xopen.vl) v(xdut.xopen.vh) v(xdut.xopen.vplus)
 .save v(xdut.xopen.xpark1.ngate) v(xdut.xopen.xpark1.pgate) v(xdut.xopen.xpark2.ngate) v(xdut.xopen.xpark2.pgate) v(xdut.xopen.xpark3.ngate) v(xdut.xopen.xpark3.pgate) v(xdut.xopen.xplus_h.ngate) v(xdut.xopen.xplus_h.pgate) v(xdut.xopen.xplus_l.ngate) v(xdut.xopen.xplus_l.pgate) v(xdut.xopen.xshield_h.ngate) v(xdut.xopen.xshield_h.pgate) v(xdut.xopen.xshield_l.ngate) v(xdut.xopen.xshield_l.pgate)
 .if (core_drawn > 0.5)
@@ -202,7 +205,7 @@ print sensor r1u1 r1u2 r2u1 r2u2 r2u3 r2u4 r2u5 r2u6 r2u7 r2u8 r2u9 r2u10 r2u11 
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata channel.txt v(cds_out) v(sample) v(phase0) v(phase1) v(xdut.out) v(xdut.xopen.vcl) v(clamp) i(Vvdd)
+wrdata channel.txt v(cds_out) v(sample) v(phase0) v(phase1) v(xdut.out) v(xdut.xopen.vcl) v(clamp) i(Vvdd) v(vdd) v(ibias) i(Vbias_sense)
 if @rstress[resistance] > 1.5
   listing expand > devices.txt
   write stress.raw all

@@ -33,7 +33,8 @@ llashieldcvc clamp kick at release
 * SUPPLIES
 Vvdd vdd 0 {vdd}
 Vvddd vddd 0 {vddd}
-Ibias vdd ibias 10u
+Ibias vdd ibias_source 10u
+Vbias_sense ibias_source ibias 0
 Rbias_source vdd ibias 50meg
 
 * CONTROLS
@@ -83,16 +84,47 @@ Cadc cds_out 0 2p
 + v(out)={0.45*vdd} v(sum)={0.45*vdd}
 
 * ANALYSIS
-.save v(out) v(cds_out) v(xdut.vcl)
+* Vbias_sense reads the bias current that the run carries. Before any figure the run is checked just
+* before the clamp closes: the bias current within 1 % of 10 uA and the reference diode between 0.65 and
+* 0.95 V (0.72 V at ff, 85 C to 0.88 V at ss, -20 C). A run outside either window prints no residue.
+.save v(out) v(cds_out) v(xdut.vcl) v(ibias) i(Vbias_sense)
+* Rclose and Rhold carry the clamp's times, in microseconds, into the control section.
+Rclose close_flag 0 {close_at*1e6}
+Rhold hold_flag 0 {hold*1e6}
 .tran 2n {close_at + hold + 6u} 0 20n
-.meas tran out_before find v(out) at={close_at - 0.1u}
-.meas tran cds_before find v(cds_out) at={close_at - 0.1u}
-.meas tran cds_after find v(cds_out) at={close_at + hold - 0.1u}
-.meas tran out_release find v(out) at={close_at + hold}
-.meas tran out_final find v(out) at={close_at + hold + 5.9u}
-.meas tran step_v param='cds_before - cds_after'
-* Leakage drifts the output slowly and linearly, so the residue is taken from the line through the levels
-* before the kick and at the end.
-.meas tran drift_line param='out_before + (out_final - out_before)*(hold + 0.1u)/(hold + 6u)'
-.meas tran residue_ratio param='abs(out_release - drift_line)/abs(step_v)'
+.control
+run
+let close_before = @rclose[resistance]*1e-6 - 0.1e-6
+let open_at = close_before + 0.1e-6 + @rhold[resistance]*1e-6
+let open_before = open_at - 0.1e-6
+let end_at = open_at + 5.9e-6
+meas tran bias_current find i(Vbias_sense) at=$&close_before
+meas tran ibias_v find v(ibias) at=$&close_before
+let bias_ua = 1e6*bias_current
+print bias_ua ibias_v
+let biased = 0
+if bias_ua > 9.9
+  if bias_ua < 10.1
+    if ibias_v > 0.65
+      if ibias_v < 0.95
+        let biased = 1
+      end
+    end
+  end
+end
+if biased = 1
+  meas tran out_before find v(out) at=$&close_before
+  meas tran cds_before find v(cds_out) at=$&close_before
+  meas tran cds_after find v(cds_out) at=$&open_before
+  meas tran out_release find v(out) at=$&open_at
+  meas tran out_final find v(out) at=$&end_at
+  let step_v = cds_before - cds_after
+
+  * Leakage drifts the output slowly and linearly, so the residue is taken from the line through the levels
+  * before the kick and at the end.
+  let drift_line = out_before + (out_final - out_before)*(open_at - close_before)/(end_at - close_before)
+  let residue_ratio = abs(out_release - drift_line)/abs(step_v)
+  print step_v residue_ratio
+end
+.endc
 .end

@@ -28,7 +28,7 @@ llashieldcvc charge amplifier loop gain, broken between the core's out and fb
 * PARAMETERS
 * follower = 0 measures the charge amplifier with the sensor selected, follower = 1 the reset follower
 * (rst closed, no input selected, every input parked). The control section runs both.
-.param vdd=3.3 vddd=1.2 cx=30p cp1=300p cp2=150p follower=0
+.param vdd=3.3 vddd=1.2 cx=30p cp1=300p cp2=150p follower=0 check=0 step_mv=1
 
 * SUPPLIES
 Vvdd vdd 0 {vdd}
@@ -59,7 +59,9 @@ Xpark3_out park3 park3_logic vddd 0 sg13g2_buf_1
 Xclamp_out clamp clamp_logic vddd 0 sg13g2_buf_1
 
 * CHANNEL
-Ibias vdd ibias 10u
+* Vbias_sense reads the bias current that the operating point actually carries.
+Ibias vdd ibias_source 10u
+Vbias_sense ibias_source ibias 0
 Rbias vdd ibias 50meg
 Xdut vdd vddd 0 ibias sen shield cds exc_l exc_h rst sel1 sel2 sel3 park1 park2 park3 clamp out fb sum cvc_channel_open
 * With the sensor selected and rst open, 1 Gohm from fb to the summing node sets the operating point; it is
@@ -75,11 +77,20 @@ Cshield shield 0 {cp2}
 Cadc cds 0 2p
 
 * LOOP PROBES
-Vprobe fb out dc 0 ac 1
+Vprobe fb probe_step dc 0 ac 1
 Iprobe 0 out dc 0 ac 0
 
+* STEP CHECK
+* With check = 1 the selected loop, closed, also takes a 1 mV step in series at the break, and out answers
+* with the step response of T/(1 + T). Its overshoot is an independent check of the probe. Rcheck carries the
+* flag into the control section, which cannot read a parameter.
+Vstep probe_step out dc 0 pwl(0 0 0.5u 0 0.501u {step_mv*1m})
+Rcheck check_flag 0 {1 + check}
+
 * ANALYSIS
-.save v(out) v(fb) i(Vprobe)
+.save v(out) v(fb) i(Vprobe) v(ibias) i(Vbias_sense)
+* Every AC analysis keeps its operating point as a plot of its own, for the bias check.
+.options keepopinfo
 .control
 foreach mode 0 1
   alterparam follower = $mode
@@ -93,36 +104,64 @@ foreach mode 0 1
   altermod diodevdd_mod cj0=0
   altermod diodevss_mod cj0=0
 
-  * INJECTIONS
-  * Voltage injected in series, then current into the driving side. Newton, gmin and source stepping all
-  * fail on the switch latches, whose cascode midpoints are held only by leakage, so each operating point
-  * comes from a 10 us transient from zero with the supplies ramped over 5 us, as the channel powers up.
-  * At some points the first step of 20 ns ends in NaN, so the step is halved and the point retried.
-  foreach probe 1 2
-    if $probe = 1
+  * OPERATING POINT AND INJECTIONS
+  * Newton, gmin and source stepping all fail on the switch latches, so each point comes from a 10 us
+  * transient from zero. Its ramp must stay at 0: optran's ramp scales only the current sources, and nothing
+  * holds the factor at 1 afterwards, so a 5 us ramp left ibias at zero for the AC analysis. At some points the
+  * first step of 20 ns ends in NaN, so the step is halved and the point retried.
+  * The operating point that each AC analysis keeps (keepopinfo) is checked before any figure: the bias
+  * current within 1 % of 10 uA and the reference diode between 0.65 and 0.95 V (0.72 V at ff, 85 C to
+  * 0.88 V at ss, -20 C). A point outside either window prints no margin. The constant frequency of length 1
+  * tells a failed analysis from a real one.
+  setplot const
+  let frequency = 0
+  let biased = 0
+  set bias_step = none
+  foreach step 20n 10n 5n
+    if biased = 0
       alter Vprobe acmag = 1
       alter Iprobe acmag = 0
-    else
-      alter Vprobe acmag = 0
-      alter Iprobe acmag = 1
-    end
-    setplot const
-    let points = 0
-    foreach step 20n 10n 5n
-      if points = 0
-        optran 0 0 0 $step 10u 5u
-        ac dec 20 100 100meg
-        let points = length(frequency)
-      end
-    end
-    if points > 0
-      if $probe = 1
-        let voltage_ratio = -v(out)/v(fb)
+      optran 0 0 0 $step 10u 0
+      ac dec 20 100 100meg
+      if length(frequency) > 1
         set plot_v = $curplot
-      else
-        let current_ratio = -(1 + i(Vprobe))/i(Vprobe)
-        set plot_i = $curplot
+        let voltage_ratio = -v(out)/v(fb)
+        setplot previous
+        set op_plot = $curplot
+        setplot const
+        let bias_ua = 1e6*{$op_plot}.vbias_sense#branch
+        let ibias_v = {$op_plot}.ibias
+        if bias_ua > 9.9
+          if bias_ua < 10.1
+            if ibias_v > 0.65
+              if ibias_v < 0.95
+                let biased = 1
+                set bias_step = $step
+              end
+            end
+          end
+        end
       end
+    end
+  end
+  setplot const
+  if $mode = 0
+    let bias_selected_ua = bias_ua
+    let ibias_selected_v = ibias_v
+  else
+    let bias_reset_ua = bias_ua
+    let ibias_reset_v = ibias_v
+  end
+
+  * Current into the driving side, from the same operating point.
+  if biased = 1
+    alter Vprobe acmag = 0
+    alter Iprobe acmag = 1
+    optran 0 0 0 $bias_step 10u 0
+    ac dec 20 100 100meg
+    if length(frequency) > 1
+      let current_ratio = -(1 + i(Vprobe))/i(Vprobe)
+      set plot_i = $curplot
     end
   end
 
@@ -170,10 +209,34 @@ foreach mode 0 1
       end
     end
   end
+
+  * STEP
+  * The transient operating point leaves out drifting by a few mV/us, so the same transient is run again
+  * without the step, and cvc.runs takes the difference of the two.
+  if @rcheck[resistance] > 1.5
+    if $mode = 0
+      if biased = 1
+        set wr_singlescale
+        set wr_vecnames
+        optran 0 0 0 $bias_step 10u 0
+        tran 1n 4u 0 2n
+        wrdata step_selected.txt v(out)
+        alterparam step_mv = 0
+        reset
+        altermod diodevdd_mod cj0=0
+        altermod diodevss_mod cj0=0
+        optran 0 0 0 $bias_step 10u 0
+        tran 1n 4u 0 2n
+        wrdata step_reference.txt v(out)
+        setplot const
+      end
+    end
+  end
 end
 
 * Both crossings must be found, or pm_deg is not printed and the row gets no value.
 setplot const
+print bias_selected_ua ibias_selected_v bias_reset_ua ibias_reset_v
 if $?pm_selected
   if $?pm_reset
     let pm_selected_deg = $pm_selected

@@ -18,7 +18,9 @@ Vamp vdd vdd_amp 0
 Vddd vddd 0 {vddd}
 
 * BIAS CURRENT
-Ibias vdd ibias 10u
+* Vbias_sense reads the bias current that the operating point actually carries.
+Ibias vdd ibias_source 10u
+Vbias_sense ibias_source ibias 0
 Rbias vdd ibias 50Meg
 Cbias vdd ibias 3p
 
@@ -59,31 +61,50 @@ Vclamp clamp 0 {0.45*vdd}
 Rbleed cds clamp 1G
 
 * ANALYSIS
+* ngspice falls back on a transient operating point when Newton fails, without saying so in the results, so
+* the first point is checked before any figure: the bias current within 1 % of 10 uA and the reference diode
+* between 0.65 and 0.95 V (0.72 V at ff, 85 C to 0.88 V at ss, -20 C).
 .control
-save v(out) v(inp) v(inm) v(servo) i(Vamp)
+save v(out) v(inp) v(inm) v(servo) i(Vamp) v(ibias) i(Vbias_sense)
 op
 let idd_ua = i(Vamp)*1e6
+let bias_ua = 1e6*i(Vbias_sense)
+let ibias_v = v(ibias)
 echo "idd_ua = $&idd_ua"
+echo "bias_ua = $&bias_ua"
+echo "ibias_v = $&ibias_v"
 set servo_high = "$&v(servo)"
-alter Vlevel dc = 0
-op
-let dvos_uv = ($servo_high - v(servo))*1e3
-echo "dvos_uv = $&dvos_uv"
+if bias_ua > 9.9
+  if bias_ua < 10.1
+    if ibias_v > 0.65
+      if ibias_v < 0.95
+        set biased
+      end
+    end
+  end
+end
 
-* Gain is out over the differential input, taken at 10 mHz at V_L and at V_H, and the lower one
-* is printed. GBW is the gain-frequency product at 100 kHz.
-ac dec 20 0.01 1e9
-let gain = db(v(out)/(v(inp)-v(inm)))
-let gain_dc = gain[0]
-set gain_low = "$&gain_dc"
-alter Vlevel dc = 1
-ac dec 20 0.01 1e9
-let gain = db(v(out)/(v(inp)-v(inm)))
-meas ac gain_100k find gain at=100k
-let gbw_mhz = 0.1*10^(gain_100k/20)
-echo "gbw_mhz = $&gbw_mhz"
-let gain_high = gain[0]
-let gain_db = (gain_high + $gain_low - abs(gain_high - $gain_low))/2
-echo "gain_db = $&gain_db"
+if $?biased
+  alter Vlevel dc = 0
+  op
+  let dvos_uv = ($servo_high - v(servo))*1e3
+  echo "dvos_uv = $&dvos_uv"
+
+  * Gain is out over the differential input, taken at 10 mHz at V_L and at V_H, and the lower one
+  * is printed. GBW is the gain-frequency product at 100 kHz.
+  ac dec 20 0.01 1e9
+  let gain = db(v(out)/(v(inp)-v(inm)))
+  let gain_dc = gain[0]
+  set gain_low = "$&gain_dc"
+  alter Vlevel dc = 1
+  ac dec 20 0.01 1e9
+  let gain = db(v(out)/(v(inp)-v(inm)))
+  meas ac gain_100k find gain at=100k
+  let gbw_mhz = 0.1*10^(gain_100k/20)
+  echo "gbw_mhz = $&gbw_mhz"
+  let gain_high = gain[0]
+  let gain_db = (gain_high + $gain_low - abs(gain_high - $gain_low))/2
+  echo "gain_db = $&gain_db"
+end
 .endc
 .end

@@ -53,6 +53,7 @@ def channel_error(corner, sensor, cells):
     (folder / "run.sp").write_text(channel_deck(corner, sensor, cells))
     block_runs.run_ngspice(folder, f"channel run at {sensor * 1e12:g} pF")
     reading, bench_sensor = runs.reading(folder)
+    measure.check_bias(measure.read_table(folder / "channel.txt"), reading.instants[reading.first], reading.instants[-1])
     return reading.capacitance - bench_sensor
 
 

@@ -106,6 +106,12 @@ def rows(path, tag):
     return found
 
 
+def check_bias_row(path):
+    """Fails unless the 'bias' row of a block run (bias current, bias diode) lies in the measurement's windows."""
+    current, diode = rows(path, "bias")[0]
+    measure.check_bias({"i(vbias_sense)": np.array([current]), "v(ibias)": np.array([diode])}, supply=False)
+
+
 def spectrum(path, column):
     table = measure.read_table(path)
     frequency = measure.column(table, "frequency")
@@ -119,6 +125,7 @@ def opamp(corner):
     tables = []
     for name in ("low", "high"):
         table = measure.read_table(folder / f"opamp_{name}.txt")
+        measure.check_bias(table, supply=False)
         output, error = measure.column(table, "v(out)"), measure.column(table, "error")
         order = np.argsort(output)
         tables.append((output[order], error[order]))
@@ -140,6 +147,7 @@ def injection(corner):
 
 def levels(corner):
     folder = simulate(corner, "levels", "levels")
+    check_bias_row(folder / "levels.txt")
     nominal = rows(folder / "levels.txt", "levels")[0]
     raised = rows(folder / "levels.txt", "levels_up")[0]
     slope = tuple((up - down) / 0.01 for up, down in zip(raised, nominal))
@@ -160,6 +168,7 @@ def loop_noise(corner):
     found = {}
     for name, capacitance in (("ref1", 5e-12), ("ref2", 30e-12), ("sensor", corner.cx)):
         folder = simulate(corner, "noise_loop", f"noise_loop_{name}", {"csignal": capacitance})
+        check_bias_row(folder / "noise_bias.txt")
         table = measure.read_table(folder / "noise_loop.txt")
         frequency = measure.column(table, "frequency")
         output = np.abs(measure.column(table, "onoise_spectrum"))
@@ -196,6 +205,7 @@ def step(corner, capacitance, cf_out):
     down_strobe, down_settled = at(out, starts[1] + sample), settled(starts[1] + sample)
     rise = (up_strobe - up_settled) / (up_settled - before)
     fall = (down_strobe - down_settled) / (down_settled - up_settled)
+    measure.check_bias(table, starts[0] - 0.05e-6, release + late)
     kick = at(node, close - 0.01e-6) - at(node, release - 0.01e-6)
     residue = (at(out, release) - settled(release)) / kick
     return (rise, fall), (residue,)

@@ -59,6 +59,7 @@ def main(folder):
     kept_periods = (len(instants) - first) // measure.STEPS_PER_PERIOD
     period_length = np.mean(np.diff(instants[0:first + kept_periods * measure.STEPS_PER_PERIOD:measure.STEPS_PER_PERIOD]))
     start, end = instants[first], instants[first] + kept_periods * period_length
+    measure.check_bias(table, start, end)
     supply = -window_mean(time, measure.column(table, "i(vvdd)"), start, end)
     inside = (time > start) & (time < end)
 

@@ -7,6 +7,12 @@ import numpy as np
 STEPS_PER_PERIOD = 4
 SIGNALS = ("C_ref1", "C_ref2", "sensor")
 READ_RANGE = (2e-12, 32e-12)
+# The state a channel run must hold over its kept window before it gives a reading: the supply inside the
+# specified 3.0 to 3.6 V with 1 % to spare, the host's bias current within 1 % of 10 uA, and the bias bank's
+# reference diode between 0.65 and 0.95 V (0.72 V at ff, 85 C to 0.88 V at ss, -20 C).
+SUPPLY_WINDOW = (2.97, 3.636)
+BIAS_CURRENT_WINDOW = (9.9e-6, 10.1e-6)
+BIAS_DIODE_WINDOW = (0.65, 0.95)
 UNIT_NAMES = {"r1u": "ref1", "r2u": "ref2"}
 
 
@@ -98,6 +104,27 @@ def column(table, *names):
         if name in table:
             return table[name]
     raise MeasurementError(f"the waveform table has no column {names[0]}")
+
+
+# STATE
+
+def check_bias(table, start=None, end=None, supply=True):
+    """Fails unless the bias current, the bias diode and (with supply) the supply stay in their windows, over
+    the rows from start to end in time, or over every row of a table without time."""
+    inside = np.ones(len(next(iter(table.values()))), dtype=bool)
+    if start is not None:
+        time = column(table, "time")
+        inside = (time >= start) & (time <= end)
+        if not np.any(inside):
+            raise MeasurementError(f"the run holds no point between {start:.4g} and {end:.4g} s")
+    windows = [("i(vbias_sense)", BIAS_CURRENT_WINDOW, "bias current"), ("v(ibias)", BIAS_DIODE_WINDOW, "bias diode")]
+    if supply:
+        windows.append(("v(vdd)", SUPPLY_WINDOW, "supply"))
+    for name, (low, high), what in windows:
+        signal = column(table, name)[inside]
+        if np.min(signal) < low or np.max(signal) > high:
+            raise MeasurementError(f"the {what} ({name}) spans {np.min(signal):.4g} to {np.max(signal):.4g}, "
+                                   f"outside {low:g} to {high:g}")
 
 
 # SAMPLES

@@ -45,6 +45,75 @@ def swap_shift(normal, swapped):
     return (level_swapped - level_normal) * (reference2 - reference1) / (level2 - level1)
 
 
+# NOMINAL REFERENCES
+
+NOMINAL_REFERENCES = (5e-12, 30e-12)
+
+
+def nominal_reading(folder):
+    """The reading of a channel run calibrated with the nominal C_ref1 and C_ref2 in place of the values that the
+    run simulated, with the sensor capacitance that the bench used and the references as simulated."""
+    result, sensor = reading(folder)
+    nominal = measure.calibrate(*result.levels.values(), *NOMINAL_REFERENCES)
+    return nominal, sensor, result.references
+
+
+# LOOP CHECK
+
+def step_from_loop(frequency, loop, times):
+    """The unit step response of T/(1 + T) at the given times, from the loop gain T sampled over frequency. The
+    real part of the closed loop, interpolated in log frequency, is integrated against sin(wt)/w on a grid that
+    is 1 % apart at low frequency and holds 20 points to each period of the latest time; T must be large at the
+    lowest frequency and small at the highest."""
+    frequency, loop, times = np.asarray(frequency, float), np.asarray(loop, complex), np.asarray(times, float)
+    if len(frequency) < 10 or np.any(np.diff(frequency) <= 0):
+        raise measure.MeasurementError("the loop gain needs at least ten rising frequencies")
+    if abs(loop[0]) < 100 or abs(loop[-1]) > 0.1:
+        raise measure.MeasurementError("the loop gain does not span from above 100 to below 0.1")
+    lowest, highest = 2 * np.pi * frequency[0], 2 * np.pi * frequency[-1]
+    spacing = 2 * np.pi / (20 * max(times.max(), 1e-12))
+    knee = min(max(spacing / 0.01, lowest), highest)
+    omega = np.concatenate((np.geomspace(lowest, knee, max(int(np.log(knee / lowest) / 0.01), 2)),
+                            np.arange(knee, highest, spacing)[1:]))
+    closed = loop / (1 + loop)
+    real = np.interp(np.log(omega), np.log(2 * np.pi * frequency), closed.real)
+    weight = real / omega
+    # The band under the lowest frequency, where T/(1 + T) is 1, adds Si(w0 t), which is about w0 t.
+    return np.array([(2 / np.pi) * (np.trapezoid(weight * np.sin(omega * t), omega) + lowest * t) for t in times])
+
+
+def overshoot(time, signal, start):
+    """How far a step response passes its final value, as a share of the step; the step is taken from the value
+    at start to the mean of the last tenth of the record."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if start < time[0] or start >= time[-1]:
+        raise measure.MeasurementError("the step starts outside the record")
+    before = np.interp(start, time, signal)
+    final = np.mean(signal[time >= time[-1] - 0.1 * (time[-1] - start)])
+    after = signal[time > start] - before
+    size = final - before
+    if size == 0:
+        raise measure.MeasurementError("the record holds no step")
+    peak = np.max(after) if size > 0 else np.min(after)
+    return peak / size - 1
+
+
+def loop_check(folder):
+    """The overshoot of the closed loop from the probe's loop gain and from the transient step of the same run,
+    less the same transient without the step."""
+    folder = Path(folder)
+    gain = measure.read_table(folder / "loop_gain_selected.txt")
+    step = measure.read_table(folder / "step_selected.txt")
+    reference = measure.read_table(folder / "step_reference.txt")
+    loop = gain["magnitude"] * np.exp(1j * np.radians(gain["phase"]))
+    # The bench steps 1 mV in series at 0.5 us; the record ends at 4 us.
+    start = 0.5005e-6
+    times = np.linspace(0, step["time"][-1] - start, 2000)
+    predicted = step_from_loop(gain["frequency"], loop, times)
+    response = step["v(out)"] - np.interp(step["time"], reference["time"], reference["v(out)"])
+    return overshoot(times + start, predicted, start), overshoot(step["time"], response, start)
+
+
 def main(arguments):
     if arguments[:1] == ["linearity"] and len(arguments) >= 4:
         sensors, readings = [], []
@@ -59,8 +128,19 @@ def main(arguments):
         print(f"lambda = {worst:.3e}")
     elif arguments[:1] == ["swap"] and len(arguments) == 3:
         print(f"swap_shift_ff = {swap_shift(arguments[1], arguments[2]) * 1e15:.4f}")
+    elif arguments[:1] == ["nominal"] and len(arguments) >= 2:
+        for folder in arguments[1:]:
+            nominal, sensor, (reference1, reference2) = nominal_reading(folder)
+            print(f"nominal_reading_pf = {nominal * 1e12:.5f} # sensor {sensor * 1e12:.3f} pF, C_ref1 {reference1 * 1e12:.4f} pF, "
+                  f"C_ref2 {reference2 * 1e12:.4f} pF as simulated, {folder}")
+            print(f"nominal_err_pf = {(nominal - sensor) * 1e12:.5f}")
+    elif arguments[:1] == ["loop-check"] and len(arguments) == 2:
+        probe, step = loop_check(arguments[1])
+        print(f"probe_overshoot_pct = {probe * 100:.3f}")
+        print(f"step_overshoot_pct = {step * 100:.3f}")
     else:
-        raise measure.MeasurementError("usage: python3 -m cvc.runs linearity FOLDER... | swap NORMAL SWAPPED")
+        raise measure.MeasurementError("usage: python3 -m cvc.runs linearity FOLDER... | swap NORMAL SWAPPED | "
+                                       "nominal FOLDER... | loop-check FOLDER")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,8 @@
 import unittest
 from pathlib import Path
 
+import numpy as np
+
 from cvc import measure
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -51,6 +53,36 @@ class WorstTest(unittest.TestCase):
             measure.worst([])
         with self.assertRaises(measure.MeasurementError):
             measure.worst([0.1, float("nan")])
+
+
+class BiasTest(unittest.TestCase):
+    def table(self, supply=3.3, current=10e-6, diode=0.8):
+        time = np.linspace(0, 10e-6, 11)
+        flat = np.ones_like(time)
+        return {"time": time, "v(vdd)": supply * flat, "i(vbias_sense)": current * flat, "v(ibias)": diode * flat}
+
+    def test_a_biased_run_passes(self):
+        measure.check_bias(self.table(), 2e-6, 8e-6)
+
+    def test_each_window_fails_on_either_side(self):
+        for name, low, high in (("supply", 2.9, 3.7), ("current", 9.8e-6, 10.2e-6), ("diode", 0.5, 1.0)):
+            for wrong in (low, high):
+                with self.subTest(name=name, value=wrong):
+                    with self.assertRaises(measure.MeasurementError):
+                        measure.check_bias(self.table(**{name: wrong}), 2e-6, 8e-6)
+
+    def test_only_the_window_counts(self):
+        table = self.table()
+        table["v(ibias)"][0] = 0.1  # still ramping at the first point
+        measure.check_bias(table, 2e-6, 8e-6)
+        with self.assertRaisesRegex(measure.MeasurementError, "bias diode"):
+            measure.check_bias(table, 0, 8e-6)
+
+    def test_missing_column(self):
+        table = self.table()
+        del table["v(ibias)"]
+        with self.assertRaisesRegex(measure.MeasurementError, "no column v\\(ibias\\)"):
+            measure.check_bias(table, 2e-6, 8e-6)
 
 
 class InputTest(unittest.TestCase):

@@ -3,6 +3,8 @@ import tempfile
 import unittest
 from pathlib import Path
 
+import numpy as np
+
 from cvc import runs
 from cvc.measure import MeasurementError
 
@@ -61,6 +63,58 @@ class SwapTest(unittest.TestCase):
         normal = run_folder(self.folder, "normal", "staircase")
         with self.assertRaisesRegex(MeasurementError, "no such waveform table"):
             runs.swap_shift(normal, Path(self.folder, "absent"))
+
+
+class NominalTest(unittest.TestCase):
+    def test_scaled_references_read_scaled(self):
+        # tests/cases/scaled has its reference units 10 % over nominal and reads 20 pF with them; with the nominal
+        # references the same levels read about 20/1.1 pF, less the perimeter term of the units.
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        run = run_folder(folder, "scaled", "scaled", "scaled_units")
+        nominal, sensor, references = runs.nominal_reading(run)
+        self.assertGreater(references[0], 5.4e-12)
+        self.assertAlmostEqual(nominal * 1e12, 20 / (references[1] / 30e-12), delta=0.3)
+        self.assertLess(nominal, 19e-12)
+
+
+class LoopCheckTest(unittest.TestCase):
+    def second_order(self, margin):
+        """T = K/(s(1 + s/p)) with its pole at 1 MHz and the phase margin given, and the overshoot of its closed
+        loop, exp(-pi zeta/sqrt(1 - zeta^2))."""
+        crossing = np.tan(np.radians(90 - margin))
+        gain = crossing * np.sqrt(1 + crossing ** 2)
+        frequency = np.logspace(2, 8, 121)
+        s = 1j * frequency / 1e6
+        zeta = 1 / (2 * np.sqrt(gain))
+        return frequency, gain / (s * (1 + s)), np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2))
+
+    def test_known_overshoot(self):
+        times = np.linspace(0, 10e-6, 1000)
+        for margin in (45, 60):
+            with self.subTest(margin=margin):
+                frequency, loop, expected = self.second_order(margin)
+                found = runs.overshoot(times, runs.step_from_loop(frequency, loop, times), 0)
+                self.assertAlmostEqual(found, expected, delta=0.005)
+
+    def test_overshoot_of_either_sign(self):
+        time = np.linspace(0, 10, 1001)
+        rise = np.where(time > 1, 1 - np.exp(-(time - 1)) * np.cos(3 * (time - 1)), 0)
+        up = runs.overshoot(time, 2 + rise, 1)
+        down = runs.overshoot(time, 2 - rise, 1)
+        self.assertAlmostEqual(up, down, delta=1e-12)
+        self.assertGreater(up, 0.3)
+
+    def test_loop_that_does_not_span(self):
+        frequency, loop, _ = self.second_order(60)
+        with self.assertRaises(MeasurementError):
+            runs.step_from_loop(frequency[:60], loop[:60], [1e-6])
+
+    def test_missing_step(self):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        with self.assertRaisesRegex(MeasurementError, "no such waveform table"):
+            runs.loop_check(folder)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,9 @@
 * SUPPLIES
 Vdd vdd vdd_step {vdd} ac 1
 Vstep vdd_step 0 0
-Ibias vdd ibias 10u
+* Vbias_sense reads the bias current that the operating point carries, for the bias check of cvc.blocks.
+Ibias vdd ibias_source 10u
+Vbias_sense ibias_source ibias 0
 Rbias vdd ibias 50Meg
 
 * DUT
@@ -22,7 +24,10 @@ op
 let low = v(vl)
 let high = v(vh)
 let clamp = v(vcl)
+let bias_current = i(Vbias_sense)
+let bias_diode = v(ibias)
 echo "levels $&low $&high $&clamp" > levels.txt
+echo "bias $&bias_current $&bias_diode" >> levels.txt
 alter Vstep dc = 0.01
 op
 let low = v(vl)

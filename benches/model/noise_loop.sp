@@ -3,7 +3,9 @@
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
-Ibias vdd ibias 10u
+* Vbias_sense reads the bias current that the operating point carries, for the bias check of cvc.blocks.
+Ibias vdd ibias_source 10u
+Vbias_sense ibias_source ibias 0
 Rbias vdd ibias 50Meg
 
 * CONTROLS
@@ -61,12 +63,14 @@ Cshield shield 0 {cp2 + 35p}
 Xshield_pad shield vdd 0 cvc_padload
 
 * STARTING POINT
-* Without it the operating point search ends in ngspice's transient fallback, which costs more than the run.
+* Even from this point Newton, gmin and source stepping fail (tt, 3.0 V), and the point comes from ngspice's
+* transient fallback, which the bias check below reads back.
 .nodeset v(vplus)={0.45*vdd} v(shield)={0.45*vdd} v(sen)={0.45*vdd} v(sum)={0.45*vdd} v(out)={0.45*vdd}
 + v(cds_out)={0.45*vdd}
 
 * ANALYSIS
 * KLU is left off, because it breaks .noise.
+.options keepopinfo
 .control
 set wr_singlescale
 set wr_vecnames
@@ -74,4 +78,11 @@ option numdgt=7
 noise v(out) Vlevel dec 10 0.1 100meg
 setplot previous
 wrdata noise_loop.txt onoise_spectrum inoise_spectrum
+
+* BIAS CHECK
+* The operating point that the noise analysis keeps (keepopinfo) sits in the plot before its spectrum.
+setplot previous
+let bias_current = i(Vbias_sense)
+let bias_diode = v(ibias)
+echo "bias $&bias_current $&bias_diode" > noise_bias.txt
 .endc

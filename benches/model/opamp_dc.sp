@@ -3,7 +3,9 @@
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
-Ibias vdd ibias 10u
+* Vbias_sense reads the bias current that the operating point carries, for the bias check of cvc.blocks.
+Ibias vdd ibias_source 10u
+Vbias_sense ibias_source ibias 0
 Rbias vdd ibias 50Meg
 
 * DUT
@@ -46,9 +48,9 @@ set wr_vecnames
 option numdgt=9
 dc Vref 0.3 2.7 0.2
 let error = -1e-3*v(servo)
-wrdata opamp_low.txt v(out) error
+wrdata opamp_low.txt v(out) error v(ibias) i(Vbias_sense)
 alter Vlevel dc = 1
 dc Vref 0.3 2.7 0.2
 let error = -1e-3*v(servo)
-wrdata opamp_high.txt v(out) error
+wrdata opamp_high.txt v(out) error v(ibias) i(Vbias_sense)
 .endc

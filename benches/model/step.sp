@@ -13,7 +13,9 @@
 * failed at some points.
 Vdd vdd 0 pwl(0 0 1n 0 5u {vdd})
 Vddd vddd 0 pwl(0 0 1n 0 5u {vddd})
-Ibias vdd ibias 10u
+* Vbias_sense reads the bias current that the operating point carries, for the bias check of cvc.blocks.
+Ibias vdd ibias_source 10u
+Vbias_sense ibias_source ibias 0
 Rbias vdd ibias 50Meg
 
 * LEVELS
@@ -99,7 +101,7 @@ Xshield_pad shield vdd 0 cvc_padload
 
 * ANALYSIS
 .options klu
-.save v(out) v(cds_out) v(vplus) v(shield) v(sum)
+.save v(out) v(cds_out) v(vplus) v(shield) v(sum) v(vdd) v(ibias) i(Vbias_sense)
 .tran 5n {stop} 0 100n
 .control
 run
@@ -108,5 +110,5 @@ echo "cf = $&cf" > step_values.txt
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata step.txt v(out) v(cds_out) v(vplus) v(shield) v(sum)
+wrdata step.txt v(out) v(cds_out) v(vplus) v(shield) v(sum) v(vdd) v(ibias) i(Vbias_sense)
 .endc
