@@ -7,7 +7,8 @@ CONFIG := signoff/cvc.toml
 CORES ?= $(shell nproc)
 
 .PHONY: all rtl flow sim test signoff check records cp1-sweep clamp-kick powerup overrange offset switch buffer-step crossings \
-  mismatch stress reference-swap linearity model-linearity datasheet-runs plots sensor-route tolerance power-on slow-lead schematic-core clean
+  mismatch stress reference-swap linearity model-linearity datasheet-runs plots sensor-route tolerance power-on slow-lead schematic-core \
+  loop-check clean
 
 all: rtl
 
@@ -24,24 +25,31 @@ flow:
 
 # MAIN JOB
 # One reading of the default sensor (10 pF behind 300 pF of lead) at the typical corner.
-sim: rtl
+sim: rtl layout netlists
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 0 --at cx=10p --at cp1=300p --at cp2=150p --at slow=0 \
 	  -j 1 --out build/sim | tee build/sim.log
 	@grep -E "cx_cal_pf|flagged|err_pf" build/sim.log
 
 # LAYOUT
-.PHONY: layout
+.PHONY: layout netlists
 layout: build/gds/cvc_core.gds
 
 build/gds/cvc_core.gds: layout/cvc_core.py
 	mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd out=$@
 
+# The core's extraction with each device's parallel fingers merged into one, which the channel's benches simulate.
+netlists: build/merged/cvc_core.spice
+
+build/merged/cvc_core.spice: build/gds/cvc_core.gds layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/cvc_core.toml cvc_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/cvc_core.spice $@
+
 # CHECKS
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-signoff: rtl layout
+signoff: rtl layout netlists
 	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== $$config"; $(SIGNOFF) run $$config -j $(CORES); done
 
@@ -51,52 +59,52 @@ check: test signoff
 # RECORDED RUNS
 # Each writes doc/records/NAME.txt, which is committed; failures are recorded as they come.
 records: cp1-sweep clamp-kick powerup overrange offset switch buffer-step crossings mismatch stress reference-swap \
-  linearity model-linearity sensor-route tolerance power-on slow-lead schematic-core
+  linearity model-linearity sensor-route tolerance power-on slow-lead schematic-core loop-check
 
 CROSSINGS := benches/crossings.toml
 CROSS_CORNERS := ss_cold,ff_hot_low,ss_hot,ss_bcs_low,ss_bcs_high,ff_wcs_low,ff_wcs_high
 CHANNEL_AT := --samples 0 --at cp1=300p --at cp2=150p --at slow=0
 
-cp1-sweep: rtl
+cp1-sweep: rtl layout netlists
 	mkdir -p doc/records
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 0 --at cx=10p --at cp1=0,300p --at cp2=150p --at slow=0 \
 	  -j 2 --out build/records/cp1 \
 	  | tools/record "make cp1-sweep" > doc/records/cp1_sweep.txt
 
-clamp-kick:
+clamp-kick: rtl layout netlists
 	mkdir -p doc/records
 	$(SIGNOFF) sim $(CONFIG) clamp_kick --corner tt,slow,fast --at cx=30p,5p --at cp1=300p,0 -j 6 --out build/records/clamp_kick \
 	  | tools/record "make clamp-kick" > doc/records/clamp_kick.txt
 
-powerup: rtl
+powerup: rtl layout netlists
 	mkdir -p doc/records
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt,slow,fast --samples 0 --at cx=10p --at cp1=300p --at cp2=150p --at slow=0 \
 	  --at lead=-20u,20u -j 6 --out build/records/powerup \
 	  | tools/record "make powerup" > doc/records/powerup.txt
 
-overrange: rtl
+overrange: rtl layout netlists
 	mkdir -p doc/records
 	$(SIGNOFF) sim $(CONFIG) channel --corner fast --samples 0 --at cx=40p --at cp1=300p --at cp2=150p --at slow=0 \
 	  -j 1 --out build/records/overrange | tools/record "make overrange" > doc/records/overrange.txt
 
-offset:
+offset: rtl layout netlists
 	mkdir -p doc/records
 	$(SIGNOFF) sim $(CONFIG) openloop --corner tt,slow,fast --samples 4 --at vo=1.35,2.35 -j 6 --out build/records/offset \
 	  | tools/record "make offset" > doc/records/offset.txt
 
-switch:
+switch: rtl layout netlists
 	mkdir -p doc/records
 	$(SIGNOFF) sim $(CONFIG) switch --corner tt,slow,fast -j 3 --out build/records/switch \
 	  | tools/record "make switch" > doc/records/switch.txt
 
-buffer-step:
+buffer-step: rtl layout netlists
 	mkdir -p doc/records
 	$(SIGNOFF) sim $(CONFIG) buffer_step --corner tt,slow,fast -j 3 --out build/records/buffer_step \
 	  | tools/record "make buffer-step" > doc/records/buffer_step.txt
 
 # The crossings of the specification's ranges, each block's shortest bench and one channel run. A bench that
 # misses or stops at a corner is recorded as it came, and the channel runs still follow.
-crossings: rtl
+crossings: rtl layout netlists
 	mkdir -p doc/records
 	for bench in openloop loop buffer_loop switch buffer_step clamp_kick; do \
 	  $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $(CROSS_CORNERS) -j $(CORES) --out build/records/crossings/$$bench; \
@@ -105,7 +113,7 @@ crossings: rtl
 	  --out build/records/crossings/channel | tools/record "make crossings" >> doc/records/crossings.txt
 
 # Sixteen fixed-seed mismatch samples of the offset change, both loops and the largest reading.
-mismatch: rtl
+mismatch: rtl layout netlists
 	mkdir -p doc/records
 	{ $(SIGNOFF) sim $(CONFIG) openloop --corner tt --samples 16 --at vo=1.35 -j $(CORES) --out build/records/mismatch/openloop; \
 	  $(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 16 --at cp1=0 --at cx=30p -j $(CORES) --out build/records/mismatch/loop; \
@@ -115,7 +123,7 @@ mismatch: rtl
 	    --out build/records/mismatch/channel; } | tools/record "make mismatch" > doc/records/mismatch.txt
 
 # Every device's largest |V_GS|, |V_GD| and |V_DS| over one channel run at the fast corner.
-stress: rtl
+stress: rtl layout netlists
 	mkdir -p doc/records
 	$(SIGNOFF) sim $(CONFIG) channel --corner fast $(CHANNEL_AT) --at cx=30p --at stress=1 -j 1 --out build/records/stress \
 	  | tools/record "make stress" > doc/records/gate_stress.txt
@@ -123,7 +131,7 @@ stress: rtl
 	cp build/records/stress/spec/channel/fast_*/stress.txt doc/records/gate_stress_devices.txt
 
 # The channel with the C_ref1 and C_ref2 arrays exchanged: the sensor's level must move by less than 2 fF.
-reference-swap: rtl
+reference-swap: rtl layout netlists
 	mkdir -p doc/records build/swap
 	sed 's/^Xrefs r1 r2 vss cvc_refs/Xrefs r2 r1 vss cvc_refs/' spice/cvc_channel_open.spice > build/swap/cvc_channel_open.spice
 	sed -e 's#\.\./spice/cvc_channel_open.spice#$(CURDIR)/build/swap/cvc_channel_open.spice#' \
@@ -134,15 +142,25 @@ reference-swap: rtl
 	$(PYTHON) -m cvc.runs swap build/records/swap/normal/spec/channel/tt_* build/records/swap/swapped/spec/swap/tt_* \
 	  >> doc/records/reference_swap.txt
 
+# The loop bench at every corner and row point, and at the worst of them (fast, C_p1 0, C_x 30 pF) the overshoot of a
+# 1 mV step in the closed loop against the overshoot that the probe's loop gain predicts.
+loop-check: rtl layout netlists
+	mkdir -p doc/records
+	{ $(SIGNOFF) sim $(CONFIG) loop --corner tt,slow,fast -j $(CORES) --out build/records/loop_check/rows; \
+	  $(SIGNOFF) sim $(CONFIG) loop --corner fast --at cp1=0 --at cx=30p --at check=1 -j 1 --out build/records/loop_check/step; } \
+	  | tools/record "make loop-check" > doc/records/loop_check.txt
+	echo "# python3 -m cvc.runs loop-check on the step run:" >> doc/records/loop_check.txt
+	$(PYTHON) -m cvc.runs loop-check build/records/loop_check/step/spec/loop/fast_* >> doc/records/loop_check.txt
+
 # Readings at 5, 10, 20 and 30 pF at the fast corner, and their largest deviation from a straight line.
-linearity: rtl
+linearity: rtl layout netlists
 	mkdir -p doc/records
 	$(SIGNOFF) sim $(CONFIG) channel --corner fast $(CHANNEL_AT) --at cx=5p,10p,20p,30p -j 4 --out build/records/linearity \
 	  | tools/record "make linearity" > doc/records/linearity.txt
 	$(PYTHON) -m cvc.runs linearity build/records/linearity/spec/channel/fast_* >> doc/records/linearity.txt
 
 # The model's deviation from a straight line against the transistor channel's, both at 5, 10, 20 and 30 pF at tt.
-model-linearity: rtl
+model-linearity: rtl layout netlists
 	mkdir -p doc/records
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt $(CHANNEL_AT) --at cx=5p,10p,20p,30p -j 4 --out build/records/model_linearity \
 	  | tools/record "make model-linearity" > doc/records/model_linearity.txt
@@ -152,7 +170,7 @@ model-linearity: rtl
 
 # The runs that the datasheet's curves are drawn from: readings at slow (tt and fast come from model-linearity and
 # linearity), both loops at tt, and the model at the three corners.
-datasheet-runs: rtl
+datasheet-runs: rtl layout netlists
 	mkdir -p doc/records
 	{ $(SIGNOFF) sim $(CONFIG) channel --corner slow $(CHANNEL_AT) --at cx=5p,10p,20p,30p -j 4 --out build/records/datasheet; \
 	  $(SIGNOFF) sim $(CONFIG) loop --corner tt --at cp1=300p --at cx=30p -j 1 --out build/records/datasheet_loop; \
@@ -164,25 +182,25 @@ plots:
 	build/venv/bin/python doc/plots/datasheet.py
 
 # 50 fF more to ground on the sensor route alone reads as 50 fF more sensor.
-sensor-route: rtl
+sensor-route: rtl layout netlists
 	mkdir -p doc/records
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt $(CHANNEL_AT) --at cx=10p --at sen_extra=0,50f -j 2 --out build/records/sensor_route \
 	  | tools/record "make sensor-route" > doc/records/sensor_route.txt
 
 # The same reading at ten times tighter tolerance.
-tolerance: rtl
+tolerance: rtl layout netlists
 	mkdir -p doc/records
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt $(CHANNEL_AT) --at cx=10p -D reltol=1e-5 -j 1 --out build/records/tolerance \
 	  | tools/record "make tolerance" > doc/records/tolerance.txt
 
 # Every switch with VDD up and VDDD held at zero, from an operating point without the leakage stand-in.
-power-on:
+power-on: rtl layout netlists
 	mkdir -p doc/records
 	$(SIGNOFF) sim $(CROSSINGS) power_on --corner tt,slow,fast,fs,sf -j 5 --out build/records/power_on \
 	  | tools/record "make power-on" > doc/records/power_on.txt
 
 # The rows that the drawn core enters, rerun with the core's schematic for the README's side-by-side table.
-schematic-core: rtl
+schematic-core: rtl layout netlists
 	mkdir -p doc/records
 	{ $(SIGNOFF) sim $(CONFIG) openloop --schematic --corner tt,slow,fast -j $(CORES) --out build/records/schematic/openloop; \
 	  $(SIGNOFF) sim $(CONFIG) loop --schematic --corner tt,slow,fast -j $(CORES) --out build/records/schematic/loop; \
@@ -190,7 +208,7 @@ schematic-core: rtl
 	    -j $(CORES) --out build/records/schematic/channel; } | tools/record "make schematic-core" > doc/records/schematic_core.txt
 
 # Slow mode at the standard lead, from power-up.
-slow-lead: rtl
+slow-lead: rtl layout netlists
 	mkdir -p doc/records
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 0 --at cp1=300p --at cp2=150p --at slow=1 --at cx=10p -j 1 \
 	  --out build/records/slow_lead | tools/record "make slow-lead" > doc/records/slow_lead.txt
