@@ -25,7 +25,7 @@ llashieldcvc channel with its sequencer
 .include ../spice/cvc_channel.spice
 
 * PARAMETERS
-.param vdd=3.3 vddd=1.2 cx=10p cp1=300p cp2=150p slow=0 lead=0 sen_extra=0 stress=0 core_drawn=1
+.param vdd=3.3 vddd=1.2 cx=10p cp1=300p cp2=150p slow=0 lead=0 sen_extra=0 stress=0 core_drawn=1 tmax=10n
 .param step_time={slow > 0.5 ? 20u : 5u}
 .param vdd_start={max(-lead, 0)}
 .param vddd_start={max(lead, 0)}
@@ -51,7 +51,7 @@ Cbias_pin ibias 0 2p
 * The clock reaches only the co-simulated sequencer, which acts on its rising edges. It is a sine, which has
 * no corners, and Vtick puts a time point 10 ps after each rising crossing, so every rising edge reaches the
 * sequencer on time. A pulse cost about 35 time points a clock, because ngspice cuts its step to a tenth at
-* every corner. The 40 ns step limit leaves a time point in every half period. rst_n and slow carry 5 fF.
+* every corner. The step limit (tmax) leaves time points in every half period. rst_n and slow carry 5 fF.
 Vclk clk_source 0 sin({0.5*vddd} {0.5*vddd} 10meg 0 0 0.036)
 Rclk clk_source clk 50
 Vtick tick 0 pwl(0 0 100n 0) r=0
@@ -124,8 +124,13 @@ Rstress stress_flag 0 {1 + stress}
 .endif
 Rcore core_flag 0 {1 + core_drawn}
 * KLU factors the matrix in about half the time of the default solver here. This deck runs no .noise.
+* The step is held to tmax. With 40 ns the step doubled along the op-amp's straight slew ramp after a + edge of the
+* sensor period (C_p1 150 pF, C_p2 300 pF, C_x 17.5 pF) and the next step, 22 ns, crossed the end of the ramp:
+* Newton diverged, PSP103 took the log of a negative number at a bulk node of the diverged solution, and since
+* ngspice starts each retry from its last iterate, every retry failed with NaN down to the minimum step
+* (doc/failures.rst). 20 ns stopped the same way at 17.4 pF.
 .options klu
-.tran 5n {stop_time} 0 40n
+.tran 5n {stop_time} 0 {tmax}
 .control
 run
 let r1u1 = @c.xdut.xopen.xrefs.xc1.c1[capacitance]
