@@ -8,7 +8,7 @@ CORES ?= $(shell nproc)
 
 .PHONY: all rtl flow sim test signoff check records cp1-sweep clamp-kick powerup overrange offset switch buffer-step crossings \
   mismatch stress reference-swap linearity model-linearity datasheet-runs plots sensor-route tolerance power-on slow-lead schematic-core \
-  loop-check clean
+  loop-check reference-scale clean
 
 all: rtl
 
@@ -59,7 +59,7 @@ check: test signoff
 # RECORDED RUNS
 # Each writes doc/records/NAME.txt, which is committed; failures are recorded as they come.
 records: cp1-sweep clamp-kick powerup overrange offset switch buffer-step crossings mismatch stress reference-swap \
-  linearity model-linearity sensor-route tolerance power-on slow-lead schematic-core loop-check
+  linearity model-linearity sensor-route tolerance power-on slow-lead schematic-core loop-check reference-scale
 
 CROSSINGS := benches/crossings.toml
 CROSS_CORNERS := ss_cold,ff_hot_low,ss_hot,ss_bcs_low,ss_bcs_high,ff_wcs_low,ff_wcs_high
@@ -186,6 +186,15 @@ sensor-route: rtl layout netlists
 	mkdir -p doc/records
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt $(CHANNEL_AT) --at cx=10p --at sen_extra=0,50f -j 2 --out build/records/sensor_route \
 	  | tools/record "make sensor-route" > doc/records/sensor_route.txt
+
+# The channel with the MIM's area capacitance at either end of its range, read with the references as simulated and
+# with their nominal 5 and 30 pF, as a host that was given only the nominal values would read it.
+reference-scale: rtl layout netlists
+	mkdir -p doc/records
+	$(SIGNOFF) sim $(CROSSINGS) channel --corner tt_cap_wcs,tt_cap_bcs $(CHANNEL_AT) --at cx=10p,30p -j 4 \
+	  --out build/records/reference_scale | tools/record "make reference-scale" > doc/records/reference_scale.txt
+	echo "# python3 -m cvc.runs nominal on each run:" >> doc/records/reference_scale.txt
+	$(PYTHON) -m cvc.runs nominal build/records/reference_scale/spec/channel/tt_cap_* >> doc/records/reference_scale.txt
 
 # The same reading at ten times tighter tolerance.
 tolerance: rtl layout netlists
