@@ -8,7 +8,7 @@ CORES ?= $(shell nproc)
 
 .PHONY: all rtl flow sim test signoff check records cp1-sweep clamp-kick powerup overrange offset switch buffer-step crossings \
   mismatch stress reference-swap linearity model-linearity datasheet-runs plots sensor-route tolerance power-on slow-lead schematic-core \
-  loop-check reference-scale clean
+  loop-check reference-scale range clean
 
 all: rtl
 
@@ -59,7 +59,7 @@ check: test signoff
 # RECORDED RUNS
 # Each writes doc/records/NAME.txt, which is committed; failures are recorded as they come.
 records: cp1-sweep clamp-kick powerup overrange offset switch buffer-step crossings mismatch stress reference-swap \
-  linearity model-linearity sensor-route tolerance power-on slow-lead schematic-core loop-check reference-scale
+  linearity model-linearity sensor-route tolerance power-on slow-lead schematic-core loop-check reference-scale range
 
 CROSSINGS := benches/crossings.toml
 CROSS_CORNERS := ss_cold,ff_hot_low,ss_hot,ss_bcs_low,ss_bcs_high,ff_wcs_low,ff_wcs_high
@@ -221,6 +221,23 @@ slow-lead: rtl layout netlists
 	mkdir -p doc/records
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 0 --at cp1=300p --at cp2=150p --at slow=1 --at cx=10p -j 1 \
 	  --out build/records/slow_lead | tools/record "make slow-lead" > doc/records/slow_lead.txt
+
+# The reading over the whole input range at tt in fast mode: C_x from 2 to 32 pF in steps of 2.5 pF on two leads
+# inside the datasheet's range, and 17.5 pF behind C_p1 150 pF and C_p2 300 pF, the point that stopped a run before
+# the channel deck's step limit (doc/failures.rst). Every run must reach its end; the last lines give the worst error.
+RANGE_CX := 2p,4.5p,7p,9.5p,12p,14.5p,17p,19.5p,22p,24.5p,27p,29.5p,32p
+RANGE_AT := --corner tt --samples 0 --at slow=0
+
+range: rtl layout netlists
+	mkdir -p doc/records
+	{ $(SIGNOFF) sim $(CONFIG) channel $(RANGE_AT) --at cx=$(RANGE_CX) --at cp1=300p --at cp2=150p -j $(CORES) \
+	    --out build/records/range/lead_300p_150p; \
+	  $(SIGNOFF) sim $(CONFIG) channel $(RANGE_AT) --at cx=$(RANGE_CX) --at cp1=150p --at cp2=75p -j $(CORES) \
+	    --out build/records/range/lead_150p_75p; \
+	  $(SIGNOFF) sim $(CONFIG) channel $(RANGE_AT) --at cx=17.5p --at cp1=150p --at cp2=300p -j 1 \
+	    --out build/records/range/lead_150p_300p; } | tools/record "make range" > doc/records/range.txt
+	echo "# python3 -m cvc.runs range on every run:" >> doc/records/range.txt
+	$(PYTHON) -m cvc.runs range build/records/range/lead_*/spec/channel/tt_* >> doc/records/range.txt
 
 clean:
 	rm -rf build

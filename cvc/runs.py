@@ -30,6 +30,28 @@ def deviation_from_line(sensors, readings):
     return measure.worst(deviations), dict(zip(sensors, deviations))
 
 
+# RANGE
+
+def reading_error(folder):
+    """The sensor capacitance of one channel run, its reading, and its error as the channel bench's err_pf takes
+    it: the worst over the whole reading and each kept round alone."""
+    result, sensor = reading(folder)
+    errors = [capacitance - sensor for capacitance in [result.capacitance, *result.per_round]]
+    return sensor, result, measure.worst(errors)
+
+
+def range_errors(folders):
+    """The error of each run that gave a reading, and the message of each that did not: two lists of
+    (folder, ...) pairs."""
+    read, stopped = [], []
+    for folder in folders:
+        try:
+            read.append((folder, *reading_error(folder)))
+        except measure.MeasurementError as error:
+            stopped.append((folder, str(error)))
+    return read, stopped
+
+
 # REFERENCE SWAP
 
 def swap_shift(normal, swapped):
@@ -126,6 +148,20 @@ def main(arguments):
         for sensor, deviation in deviations.items():
             print(f"deviation_{sensor * 1e12:.0f}pf = {deviation:.3e}")
         print(f"lambda = {worst:.3e}")
+    elif arguments[:1] == ["range"] and len(arguments) >= 2:
+        read, stopped = range_errors(arguments[1:])
+        for folder, sensor, result, error in read:
+            print(f"range_err_pf = {abs(error) * 1e12:.6f} # sensor {sensor * 1e12:.3f} pF, reading "
+                  f"{result.capacitance * 1e12:.6f} pF{', flagged' if result.flagged else ''}, {folder}")
+        for folder, message in stopped:
+            print(f"no_reading = {folder}: {message}")
+        if read:
+            folder, sensor, _, error = max(read, key=lambda row: abs(row[3]))
+            print(f"worst_err_pf = {abs(error) * 1e12:.6f} # sensor {sensor * 1e12:.3f} pF, {folder}")
+        print(f"runs_read = {len(read)}")
+        print(f"runs_without_reading = {len(stopped)}")
+        if stopped:
+            raise measure.MeasurementError(f"{len(stopped)} of {len(arguments) - 1} runs gave no reading")
     elif arguments[:1] == ["swap"] and len(arguments) == 3:
         print(f"swap_shift_ff = {swap_shift(arguments[1], arguments[2]) * 1e15:.4f}")
     elif arguments[:1] == ["nominal"] and len(arguments) >= 2:
@@ -139,7 +175,7 @@ def main(arguments):
         print(f"probe_overshoot_pct = {probe * 100:.3f}")
         print(f"step_overshoot_pct = {step * 100:.3f}")
     else:
-        raise measure.MeasurementError("usage: python3 -m cvc.runs linearity FOLDER... | swap NORMAL SWAPPED | "
+        raise measure.MeasurementError("usage: python3 -m cvc.runs linearity FOLDER... | range FOLDER... | swap NORMAL SWAPPED | "
                                        "nominal FOLDER... | loop-check FOLDER")
 
 

@@ -42,6 +42,33 @@ class LinearityTest(unittest.TestCase):
             runs.deviation_from_line([5e-12, 30e-12], [5e-12, 30e-12])
 
 
+class RangeTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def test_error_from_the_bench_sensor(self):
+        exact = run_folder(self.folder, "exact", "staircase")
+        off = run_folder(self.folder, "off", "staircase")
+        units = (off / "units.txt").read_text().replace("sensor = 1.2000000000e-11", "sensor = 1.1990000000e-11")
+        (off / "units.txt").write_text(units)
+        read, stopped = runs.range_errors([exact, off])
+        self.assertEqual(stopped, [])
+        errors = {folder: error for folder, _, _, error in read}
+        self.assertAlmostEqual(errors[exact], 0.0, delta=1e-18)
+        self.assertAlmostEqual(errors[off], 0.01e-12, delta=1e-18)
+
+    def test_a_run_without_table_is_listed(self):
+        exact = run_folder(self.folder, "exact", "staircase")
+        read, stopped = runs.range_errors([exact, Path(self.folder, "absent")])
+        self.assertEqual(len(read), 1)
+        self.assertEqual([folder for folder, _ in stopped], [Path(self.folder, "absent")])
+        with self.assertRaisesRegex(MeasurementError, "1 of 2 runs gave no reading"):
+            runs.main(["range", str(exact), str(Path(self.folder, "absent"))])
+
+
 class SwapTest(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
