@@ -128,7 +128,7 @@ Loop bench lost its operating point with the gate-stress switches
   every point, even from nodesets at the exact solution taken from a converged transient, because the cascode
   midpoints of an open switch are held only by subthreshold leakage. The bench now runs one channel, the channel's
   own cell, in two modes (sensor selected, then the reset follower) and takes each operating point from a 10 us
-  transient from zero with the supplies ramped over 5 us. Two traps came with it. After a transient operating
+  transient from zero (optran). Two traps came with it. After a transient operating
   point ngspice keeps each diode's last transient conductance (its capacitance over the step) as its AC
   conductance, so the pad diodes' junction capacitance is zeroed for the loop gain, as in the level buffer's
   loop bench. A first step of 100 ns gave NaN at two of twelve points and hung at two more, so the bench starts
@@ -243,8 +243,20 @@ The planted bias fault stopped the model's step runs
   A narrowed source-bias reference (XMN2) was tried as the circuit fault that must move a model figure. At
   3.2 um the model refused its periods (C_ref2 read below C_ref1), which the faults check takes as no figure.
   At 6.4, 8, 8.8 and 12 um the step run stopped at one corner or another with 'timestep too small' in the
-  sensor pad's diode, and at 16 um the row still passed (lambda 1.9e-5). The step bench is not yet robust
-  against a slow op-amp, so the fault is on the pending list and its patch is not in the project.
+  sensor pad's diode, and at 16 um the row still passed (lambda 1.9e-5). The patch is not in the project. The
+  planted fault that moves a model figure is now the CDS hold capacitor with its units sized for 2 fF, which the
+  noise row catches at every corner.
+
+The loop bench measured an op-amp with no bias
+  The loop bench's optran had a ramp of 5 us, which the bench's comment took for a supply ramp. optran's ramp
+  scales only the current sources, by 0.5(1 - cos(pi t/ramp)), and nothing holds the factor at 1 after the ramp,
+  so at 10 us it was back at 0. Every AC analysis then ran with ibias at zero: the bias diode carried 131 nA in
+  place of 10 uA and the op-amp's GBW was about twenty times low, which was the 48 kHz crossing that the step
+  response of the same loop contradicted (review case Q9). The ramp is now 0, and each AC analysis keeps its
+  operating point (keepopinfo), which the bench checks against a window of the bias current and of v(ibias)
+  before it prints a margin. The level buffer, open-loop, clamp kick, channel and model benches check their
+  bias the same way. At fast, C_p1 0 and C_x 30 pF, the worst point, the probe's loop gain predicts 7.3 % of
+  overshoot and a 1 mV step in the closed loop gives 8.2 % (``make loop-check``).
 
 The loop bench stopped when it first wrote its loop gain
   wrdata loop_gain_$mode.txt read 'mode.txt' as the name of a control variable, so the loop bench stopped with
