@@ -9,6 +9,14 @@ Xgates vdrv por ready vddd vdd vss cvc_gatesupply
 * V+ and the shield move on the same control bits, so they step together.
 Xplus_l vl vplus exc_l vdd vddd vss vdrv por ready cvc_switch_s
 Xplus_h vh vplus exc_h vdd vddd vss vdrv por ready cvc_switch_s
+
+* HOLD AT POWER-UP
+* While por holds every switch open, the VDD ramp lifts V+ and the summing node through the op-amp's input pair
+* to about 3.37 V at the fast corner, and only leakage brings them down, while the open switches' NMOS gates sit
+* at 0 V. XM1 holds V+ at vl and XM2 closes the op-amp as a follower until por falls. In use their gates are
+* at 0 V and both ends at 0.3 V or more, so each leaks about 10 fA at the fast corner.
+XM1 vplus por vl vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM2 sum por fb vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xshield_l vl shield exc_l vdd vddd vss vdrv por ready cvc_switch_l
 Xshield_h vh shield exc_h vdd vddd vss vdrv por ready cvc_switch_l
 

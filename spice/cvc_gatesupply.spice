@@ -29,7 +29,10 @@ XC3 por vdd cap_cmim w=18.2u l=18.2u ; 0.5 pF
 * ready lets the enables act on the latches, and rises only once por is down to about a threshold. Were the
 * two to overlap, every switch of the reset state would have its latch pulled both ways, and the 30 uA a switch
 * that this draws from vdrv collapsed it to 1.9 V while VDDD came up behind VDD.
-XM5 ready por vdrv vdrv sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* ready stands at g1 (1.7 V at the slow corner, 2.1 V at the fast corner), not at vdrv. The edges of the other
+* switches kick it about 0.25 V above its level through the gates of XM14, which put 3.32 V on XM14 at the fast
+* corner with ready at vdrv. g1 still drives XM14 far above VDDD, the gate of XM3 in series with it.
+XM5 ready por g1 g1 sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; in a well of its own
 XM6 ready por vss vss sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; switches at about 0.7 V of por
 
 * WIRING
