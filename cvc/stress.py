@@ -33,7 +33,13 @@ class Stress:
     vgs: float  # largest magnitude over the run
     vgd: float
     vds: float
-    vgs_over_s: float  # time with |V_GS| above its rating
+    peak_s: float  # time of the largest |V_GS| or |V_GD|
+    gate_over_s: float  # time with |V_GS| or |V_GD| above the gate rating
+    vds_over_s: float
+
+    @property
+    def gate(self):
+        return max(self.vgs, self.vgd)
 
 
 # FILES
@@ -118,6 +124,10 @@ def voltage(data, columns, node):
 
 
 def stress(devices, data, columns):
+    """Each device's largest voltages over the whole run, from its first point on.
+
+    A MOS is symmetric and the netlist's drain and source are arbitrary, so the gate is held to its rating
+    against both ends."""
     time = np.asarray(data[:, columns["time"]])
     step = np.diff(time, append=time[-1])
     found = []
@@ -126,32 +136,42 @@ def stress(devices, data, columns):
         vgs = np.abs(gate - source)
         vgd = np.abs(gate - drain)
         vds = np.abs(drain - source)
-        over = float(np.sum(step[vgs > device.rating["vgs"]]))
-        found.append(Stress(device, float(vgs.max()), float(vgd.max()), float(vds.max()), over))
+        gate_peak = np.maximum(vgs, vgd)
+        gate_over = float(np.sum(step[gate_peak > device.rating["vgs"]]))
+        vds_over = float(np.sum(step[vds > device.rating["vds"]]))
+        peak = float(time[int(np.argmax(gate_peak))])
+        found.append(Stress(device, float(vgs.max()), float(vgd.max()), float(vds.max()), peak, gate_over, vds_over))
     return found
 
 
 def report(found, out):
     """A table of every device, worst first, and the figures of the run."""
-    found = sorted(found, key=lambda item: item.vgs / item.device.rating["vgs"], reverse=True)
+    found = sorted(found, key=lambda item: item.gate / item.device.rating["vgs"], reverse=True)
     with open(out, "w") as table:
-        table.write(f"{'device':60s} {'kind':4s} {'vgs_v':>7s} {'vgd_v':>7s} {'vds_v':>7s} {'vgs_over_ns':>11s}\n")
+        table.write(f"{'device':60s} {'kind':4s} {'vgs_v':>7s} {'vgd_v':>7s} {'vds_v':>7s} {'peak_us':>9s} "
+                    f"{'gate_over_ns':>12s} {'vds_over_ns':>11s}\n")
         for item in found:
             table.write(f"{item.device.name:60s} {item.device.kind:4s} {item.vgs:7.3f} {item.vgd:7.3f} {item.vds:7.3f} "
-                        f"{item.vgs_over_s * 1e9:11.3f}\n")
+                        f"{item.peak_s * 1e6:9.3f} {item.gate_over_s * 1e9:12.3f} {item.vds_over_s * 1e9:11.3f}\n")
     figures = {}
     for kind in ("hv", "lv"):
         group = [item for item in found if item.device.kind == kind]
         if not group:
             continue
-        worst_vgs = max(group, key=lambda item: item.vgs)
         figures[f"{kind}_devices"] = len(group)
-        figures[f"{kind}_vgs_max_v"] = worst_vgs.vgs
+        figures[f"{kind}_vgs_max_v"] = max(item.vgs for item in group)
         figures[f"{kind}_vgd_max_v"] = max(item.vgd for item in group)
         figures[f"{kind}_vds_max_v"] = max(item.vds for item in group)
-        figures[f"{kind}_vgs_over_count"] = sum(item.vgs > item.device.rating["vgs"] for item in group)
-        figures[f"{kind}_vgs_over_ns"] = max(item.vgs_over_s for item in group) * 1e9
+        figures[f"{kind}_gate_over_count"] = sum(item.gate_over_s > 0 for item in group)
+        figures[f"{kind}_gate_over_ns"] = max(item.gate_over_s for item in group) * 1e9
+        figures[f"{kind}_vds_over_count"] = sum(item.vds_over_s > 0 for item in group)
     return figures, found
+
+
+def describe(item):
+    drain, gate, source, _ = item.device.nodes
+    return (f"{item.device.name}: |V_GS| {item.vgs:.3f} V, |V_GD| {item.vgd:.3f} V, |V_DS| {item.vds:.3f} V "
+            f"(gate {gate}, drain {drain}, source {source}), largest at {item.peak_s * 1e6:.3f} us")
 
 
 def main(folder):
@@ -162,7 +182,7 @@ def main(folder):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for item in found[:5]:
-        print(f"# {item.device.name}: |V_GS| {item.vgs:.3f} V, |V_GD| {item.vgd:.3f} V, |V_DS| {item.vds:.3f} V")
+        print(f"# {describe(item)}")
 
 
 if __name__ == "__main__":

@@ -46,9 +46,11 @@ class StressTest(unittest.TestCase):
             item = self.found[name]
             self.assertAlmostEqual(item.vgs, 3.6, delta=0.01)
             self.assertAlmostEqual(item.vds, 3.6, delta=0.05)
-            # Above 3.3 V for the 40 ns plateau and part of each 10 ns edge.
-            self.assertGreater(item.vgs_over_s, 40e-9)
-            self.assertLess(item.vgs_over_s, 45e-9)
+            # The gate is 3.6 V from one end or the other except where input and output cross during the two
+            # 10 ns edges.
+            self.assertGreater(item.gate_over_s, 80e-9)
+            self.assertLess(item.gate_over_s, 88e-9)
+            self.assertEqual(item.vds_over_s, 0)
 
     def test_follower_keeps_gate_drain_and_gate_source_apart(self):
         item = self.found["n.xfollow.nsg13_hv_nmos"]
@@ -56,12 +58,14 @@ class StressTest(unittest.TestCase):
         self.assertLess(item.vgs, 1.5)
         self.assertGreater(item.vgs, 0.5)
         self.assertAlmostEqual(item.vds, 2.5, delta=0.01)
-        self.assertEqual(item.vgs_over_s, 0)
+        self.assertEqual(item.gate_over_s, 0)
+        self.assertEqual(item.peak_s, 0)
 
     def test_figures_count_devices_over_rating(self):
         figures, _ = stress.report(self.found.values(), Path(self.folder, "stress.txt"))
-        self.assertEqual(figures["hv_vgs_over_count"], 2)
-        self.assertEqual(figures["lv_vgs_over_count"], 0)
+        self.assertEqual(figures["hv_gate_over_count"], 2)
+        self.assertEqual(figures["lv_gate_over_count"], 0)
+        self.assertEqual(figures["hv_vds_over_count"], 0)
         self.assertAlmostEqual(figures["hv_vgd_max_v"], 3.6, delta=0.05)
 
     def test_missing_files(self):
