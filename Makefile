@@ -122,13 +122,21 @@ mismatch: rtl layout netlists
 	  $(SIGNOFF) sim benches/mismatch.toml channel --corner tt $(CHANNEL_AT) --samples 16 --at cx=30p -j $(CORES) \
 	    --out build/records/mismatch/channel; } | tools/record "make mismatch" > doc/records/mismatch.txt
 
-# Every device's largest |V_GS|, |V_GD| and |V_DS| over one channel run at the fast corner.
+# Every device's largest |V_GS|, |V_GD| and |V_DS|, from t = 0, over channel runs at the fast corner and at
+# 3.6 V, -20 C with fast devices (ff_cold_high): with both supplies ramping together, and with VDD 20 us ahead of
+# VDDD and behind it. Each run writes a stress raw file of about 1 GB.
+STRESS_RUNS := build/records/stress/spec/channel
 stress: rtl layout netlists
 	mkdir -p doc/records
-	$(SIGNOFF) sim $(CONFIG) channel --corner fast $(CHANNEL_AT) --at cx=30p --at stress=1 -j 1 --out build/records/stress \
-	  | tools/record "make stress" > doc/records/gate_stress.txt
-	$(PYTHON) -m cvc.stress build/records/stress/spec/channel/fast_* >> doc/records/gate_stress.txt
-	cp build/records/stress/spec/channel/fast_*/stress.txt doc/records/gate_stress_devices.txt
+	$(SIGNOFF) sim $(CROSSINGS) channel --corner fast,ff_cold_high $(CHANNEL_AT) --at cx=30p --at stress=1 \
+	  --at lead=0,20u,-20u -j $(CORES) --out build/records/stress | tools/record "make stress" > doc/records/gate_stress.txt
+	set -e; for corner in fast ff_cold_high; do for lead in 0.0 20u -20u; do \
+	  case $$corner in fast) name=;; *) name=_$$corner;; esac; \
+	  case $$lead in 20u) name=$${name}_vddd_late;; -20u) name=$${name}_vdd_late;; esac; \
+	  run=$$(echo $(STRESS_RUNS)/$${corner}_*_lead_$${lead}_*); \
+	  echo "== $$corner, lead=$$lead: doc/records/gate_stress_devices$$name.txt"; \
+	  $(PYTHON) -m cvc.stress $$run; cp $$run/stress.txt doc/records/gate_stress_devices$$name.txt; \
+	done; done >> doc/records/gate_stress.txt
 
 # The channel with the C_ref1 and C_ref2 arrays exchanged: the sensor's level must move by less than 2 fF.
 reference-swap: rtl layout netlists

@@ -110,6 +110,17 @@ let ngate_max_v = vecmax(ngate)
 let pgate_margin_v = vdrv_v - vecmin(pgate)
 let closed = 12*mean((ngate gt 0.3) or (pgate lt vdrv_v - 0.3))
 let vdd_current_ua = -1e6*i(vvdd)
-print vdrv_v por_v ngate_max_v pgate_margin_v closed vdd_current_ua
+let float_v = vector(8)
+let float_v[0] = v(xdut.xopen.vplus)
+let float_v[1] = v(xdut.sum)
+let float_v[2] = v(xdut.out)
+let float_v[3] = v(cds_out)
+let float_v[4] = v(shield)
+let float_v[5] = v(sen)
+let float_v[6] = v(xdut.xopen.r1)
+let float_v[7] = v(xdut.xopen.r2)
+let float_max_v = vecmax(float_v)
+print vdrv_v por_v ngate_max_v pgate_margin_v closed vdd_current_ua float_max_v
+print float_v
 .endc
 .end
