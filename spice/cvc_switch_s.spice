@@ -5,9 +5,8 @@ XM1 en_n en vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.
 XM2 en_n en vddd vddd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * LEVEL SHIFTER
-* As in cvc_switch_l, every device from here on runs between vss and vdrv. At the fast corner each opening edge
-* of a park switch kicks close_n and close_foot under vss and puts up to 3.32 V on XM14 for 6 to 9 ns (3.36 V
-* at the first edge after reset), in a channel run at 30 pF.
+* As in cvc_switch_l, every device from here on runs between vss and vdrv, and ready, the gate of XM14, stands
+* lower still (cvc_gatesupply).
 XM3 close_foot en vss vss sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM14 close_n ready close_foot vss sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; lets en act only once por is down
 XM4 open_n en_n vss vss sg13_hv_nmos w=4u l=0.6u as=1.36p ad=1.36p ps=8.68u pd=8.68u
