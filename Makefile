@@ -124,16 +124,18 @@ mismatch: rtl layout netlists
 
 # Every device's largest |V_GS|, |V_GD| and |V_DS|, from t = 0, over channel runs at the fast corner and at
 # 3.6 V, -20 C with fast devices (ff_cold_high): with both supplies ramping together, and with VDD 20 us ahead of
-# VDDD and behind it. Each run writes a stress raw file of about 1 GB.
-STRESS_RUNS := build/records/stress/spec/channel
+# VDDD and behind it. Each run writes a stress raw file of about 1 GB. At ff_cold_high the runs at reltol 1e-4
+# stopped with 'timestep too small' in a pad's diodevdd_2kv, so that point runs at 1e-5.
+STRESS_AT := $(CHANNEL_AT) --at cx=30p --at stress=1 --at lead=0,20u,-20u
 stress: rtl layout netlists
 	mkdir -p doc/records
-	$(SIGNOFF) sim $(CROSSINGS) channel --corner fast,ff_cold_high $(CHANNEL_AT) --at cx=30p --at stress=1 \
-	  --at lead=0,20u,-20u -j $(CORES) --out build/records/stress | tools/record "make stress" > doc/records/gate_stress.txt
+	{ $(SIGNOFF) sim $(CROSSINGS) channel --corner fast $(STRESS_AT) -j $(CORES) --out build/records/stress; \
+	  $(SIGNOFF) sim $(CROSSINGS) channel --corner ff_cold_high $(STRESS_AT) -D reltol=1e-5 -j $(CORES) \
+	    --out build/records/stress_cold; } | tools/record "make stress" > doc/records/gate_stress.txt
 	set -e; for corner in fast ff_cold_high; do for lead in 0.0 20u -20u; do \
-	  case $$corner in fast) name=;; *) name=_$$corner;; esac; \
+	  case $$corner in fast) name=; out=build/records/stress;; *) name=_$$corner; out=build/records/stress_cold;; esac; \
 	  case $$lead in 20u) name=$${name}_vddd_late;; -20u) name=$${name}_vdd_late;; esac; \
-	  run=$$(echo $(STRESS_RUNS)/$${corner}_*_lead_$${lead}_*); \
+	  run=$$(echo $$out/spec/channel/$${corner}_*_lead_$${lead}_*); \
 	  echo "== $$corner, lead=$$lead: doc/records/gate_stress_devices$$name.txt"; \
 	  $(PYTHON) -m cvc.stress $$run; cp $$run/stress.txt doc/records/gate_stress_devices$$name.txt; \
 	done; done >> doc/records/gate_stress.txt
@@ -210,7 +212,8 @@ tolerance: rtl layout netlists
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt $(CHANNEL_AT) --at cx=10p -D reltol=1e-5 -j 1 --out build/records/tolerance \
 	  | tools/record "make tolerance" > doc/records/tolerance.txt
 
-# Every switch with VDD up and VDDD held at zero, from an operating point without the leakage stand-in.
+# Every switch, and the nodes that float while they are open, with VDD up and VDDD held at zero, from an
+# operating point without the leakage stand-in.
 power-on: rtl layout netlists
 	mkdir -p doc/records
 	$(SIGNOFF) sim $(CROSSINGS) power_on --corner tt,slow,fast,fs,sf -j 5 --out build/records/power_on \

@@ -61,9 +61,9 @@ Cadc cds_out 0 2p
 * drivers' rail. The figures are the highest NMOS gate and the lowest PMOS gate, below vdrv, over the twelve
 * switches. The sign-off runs the core from its extraction, where the gates of its switches are named
 * xrst_ngate and so on; core_drawn = 0 reads the schematic's names (xrst.ngate) instead. Rcore carries the
-* choice into the control section. Gmin and source stepping fail here at every corner, and ngspice reaches
-* the point by its transient op, a ramp of every source from zero. That is VDD coming up with VDDD held at
-* zero, the case checked.
+* choice into the control section. float_max_v is the highest of the nodes that the open switches leave to
+* float. Gmin and source stepping fail here at every corner, and ngspice reaches the point by its transient
+* op, a ramp of every source from zero. That is VDD coming up with VDDD held at zero, the case checked.
 Rcore core_flag 0 {1 + core_drawn}
 .control
 op

@@ -104,12 +104,37 @@ Latch low side kicked below vss at each opening edge
   holds close_n, and vdrv moved from VDD - (VDD - |V_GS|)/7 to VDD - (VDD - |V_GS|)/5 (3.07 V at the fast
   corner). A cascode on XM3 and XM4 would have taken the dip to about -0.12 V for two more devices a switch.
 
+ready kicked above vdrv by the shield switches
+  ``make stress`` at the fast corner (3.6 V, 30 pF) put 3.32 to 3.36 V of V_GS and V_GD on the park switches'
+  XM14 for up to 55 ns a run. ready, the gate of every XM14, stood at vdrv, held only by a 0.3/2 um PMOS. At
+  each opening edge of a shield switch, its close_n rose by vdrv and kicked ready through the gate of its wide
+  XM14 to 3.32 V, while the edge drew vdrv down to 2.85 V. ready now stands at g1 of cvc_gatesupply (1.7 V at
+  the slow corner, 2.1 V at the fast corner), which still turns XM14 on far harder than VDDD turns on XM3 in
+  series with it. In the switch bench the on resistance is unchanged, and the delays and the vdrv kick moved by
+  7 % at most (the off delay at slow fell from 9.4 to 8.8 ns).
+
+V+ and the summing node near VDD while VDDD was down
+  With VDD 20 us ahead of VDDD, V+ and the summing node rose with the VDD ramp through the op-amp's input pair,
+  to 3.37 and 3.27 V at the fast corner, and the op-amp's output followed to 3.30 V. Only leakage could bring
+  them down, and the gates of the open switches' NMOS sat at 0 V, so the plus switches' XM12 held 3.37 V for
+  18 us and the reset switch's NMOS 3.30 V for 13 us. The power-on bench, without the leakage stand-in, put V+
+  and the summing node at 3.11 V. Two NMOS on por in cvc_channel_open now hold V+ at vl and close the op-amp
+  as a follower until por falls, and the power-on bench reads every floating node at vl or below.
+
 Benches
 -------
 
 Switch bench ran for seven minutes
   ``tran 0.2n 60u`` with no maximum step held the step at 0.2 ns for the whole run. A 20 ns maximum step gives
   the same figures within 5 % in 7 to 9 s.
+
+Stress runs at ff_cold_high stopped on a pad diode
+  With ready at g1 and the power-up holds in place, the stress runs at 3.6 V, -20 C with fast devices stopped
+  with 'timestep too small' in the sensor pad's diodevdd_2kv (at 75.6 us, with either supply 20 us ahead) or in
+  the C_ref2 pad's (at 115.6 us, supplies together), in mid-step with every node far from the rails. With VDD
+  ahead, each of the two changes alone ran past the same point, and so did the design before them, so we take
+  it for the pad diodes' numerical trap met before. At reltol 1e-5 the runs go through and read 30 pF within
+  0.0002 pF, so ``make stress`` runs that point at 1e-5.
 
 Settling figure quantised by meas
   meas prints six digits, so the buffer settling error came out in whole microvolts. The step bench now reads a
