@@ -291,18 +291,18 @@ The loop bench stopped when it first wrote its loop gain
 A channel run stopped behind C_p2 300 pF, naming the sensor pad's diode, which took no part
   At tt in fast mode with C_p1 150 pF, C_p2 300 pF (beyond the datasheet's 150 pF) and C_x 17.4, 17.5 or 17.6 pF,
   the run stopped at 55.62 us with 'timestep too small' in d.xsensor_pad.xdup.diodevdd_2kv. The op-amp was leaving
-  slew 0.22 us after the V_H edge of the sensor period, and its folding node fold_m fell along a straight ramp (25
-  mV/ns), on which the truncation error is nil, so the step doubled from the clock tick at 55.6 us (1.4, 2.8, 5.6,
-  11 ns) and the next step, 22 ns, crossed the end of the ramp. Newton diverged there: bulk nodes of PSP103
-  instances in the op-amp's output stage and in park1 reached 1e5 V, and PSP103 took the log of a negative number (a
-  floating-point trap under gdb stopped in psp103.osdi at 55.643 us). ngspice starts each retry from its last
-  iterate, not from the last accepted point, so after that every node was NaN in every retry down to the minimum
-  step, and the message names the diode that ngspice loads last. Without the sensor pad the same run stopped at
-  65.62 us naming the shield pad's diode. Pad diodes without junction capacitance and itl4 = 100 stopped at the same
-  point, KLU left off or the trapezoidal rule at 125.6 us (a later sensor period), and both together at 3.3 us of
-  power-up, as the latches came out of reset, each time naming the same diode. The channel deck now holds the step
-  to 10 ns (tmax). At 20 ns the run at 17.4 pF still stopped, at the sensor period's next V_H edge. The reading at
-  17.5 pF is 17.50023 pF, as at reltol 1e-5 (17.500238 pF), and ``make range`` runs C_x from 2 to 32 pF on two leads
-  and this point to their ends. The 10 ns limit costs about a fifth more CPU, spent in the quiet clock periods.
-  Earlier entries that name the sensor pad's diode (power-up, the model's step runs, the planted bias fault) may
-  have met the same NaN; the name alone says nothing of the cause.
+  slew 0.22 us after the V_H edge of the sensor period, and its folding node fold_m fell along a straight ramp
+  (25 mV/ns), on which the truncation error is nil, so the step doubled from the clock tick at 55.6 us (1.4, 2.8,
+  5.6, 11 ns) and the next step, 22 ns, crossed the end of the ramp. Newton diverged there: internal bulk nodes of
+  PSP103 instances in the op-amp and in the park1 and shield_l switches reached 1e5 V, and PSP103 took the log of a
+  negative number (a floating-point trap under gdb stopped in psp103.osdi at 55.643 us). ngspice starts each retry
+  from its last iterate, not from the last accepted point, so after that every node was NaN in every retry down to
+  the minimum step, and the message names the diode that ngspice loads last. Without the sensor pad the same run
+  stopped at 65.62 us naming the shield pad's diode. Pad diodes without junction capacitance and itl4 = 100 stopped
+  at the same point, KLU left off or the trapezoidal rule at 125.6 us (a later sensor period), and both together at
+  3.3 us of power-up, as the latches came out of reset, each time naming the same diode. The channel deck now holds
+  the step to 10 ns (tmax). At 20 ns the run at 17.4 pF still stopped, at the sensor period's next V_H edge. The
+  reading at 17.5 pF is 17.50023 pF, as at reltol 1e-5 (17.500238 pF), and ``make range`` runs C_x from 2 to 32 pF
+  on two leads and this point to their ends. The 10 ns limit costs 18 % more CPU (873 against 739 s at tt, 10 pF),
+  nearly all in the quiet clock periods. Earlier entries that name the sensor pad's diode (power-up, the model's
+  step runs, the planted bias fault) may have met the same NaN; the name alone says nothing of the cause.
