@@ -124,13 +124,12 @@ mismatch: rtl layout netlists
 
 # Every device's largest |V_GS|, |V_GD| and |V_DS|, from t = 0, over channel runs at the fast corner and at
 # 3.6 V, -20 C with fast devices (ff_cold_high): with both supplies ramping together, and with VDD 20 us ahead of
-# VDDD and behind it. Each run writes a stress raw file of about 1 GB. At ff_cold_high the runs at reltol 1e-4
-# stopped with 'timestep too small' in a pad's diodevdd_2kv, so that point runs at 1e-5.
+# VDDD and behind it. Each run writes a stress raw file of about 1 GB.
 STRESS_AT := $(CHANNEL_AT) --at cx=30p --at stress=1 --at lead=0,20u,-20u
 stress: rtl layout netlists
 	mkdir -p doc/records
 	{ $(SIGNOFF) sim $(CROSSINGS) channel --corner fast $(STRESS_AT) -j $(CORES) --out build/records/stress; \
-	  $(SIGNOFF) sim $(CROSSINGS) channel --corner ff_cold_high $(STRESS_AT) -D reltol=1e-5 -j $(CORES) \
+	  $(SIGNOFF) sim $(CROSSINGS) channel --corner ff_cold_high $(STRESS_AT) -j $(CORES) \
 	    --out build/records/stress_cold; } | tools/record "make stress" > doc/records/gate_stress.txt
 	set -e; for corner in fast ff_cold_high; do for lead in 0.0 20u -20u; do \
 	  case $$corner in fast) name=; out=build/records/stress;; *) name=_$$corner; out=build/records/stress_cold;; esac; \
@@ -179,15 +178,14 @@ model-linearity: rtl layout netlists
 	  --out build/records/model_linearity_model >> doc/records/model_linearity.txt
 
 # The runs that the datasheet's curves are drawn from: readings at slow (tt and fast come from model-linearity and
-# linearity), both loops at tt, and the model at the three corners.
+# linearity, the loop gain from loop-check), and the model at the three corners.
 datasheet-runs: rtl layout netlists
 	mkdir -p doc/records
 	{ $(SIGNOFF) sim $(CONFIG) channel --corner slow $(CHANNEL_AT) --at cx=5p,10p,20p,30p -j 4 --out build/records/datasheet; \
-	  $(SIGNOFF) sim $(CONFIG) loop --corner tt --at cp1=300p --at cx=30p -j 1 --out build/records/datasheet_loop; \
 	  $(SIGNOFF) sim $(CONFIG) model --corner tt,slow,fast --at cp1=300p --at cp2=150p --at slow=0 -j 3 \
 	    --out build/records/datasheet_model; } | tools/record "make datasheet-runs" > doc/records/datasheet_runs.txt
 
-# Datasheet curves, from the runs of linearity, model-linearity and datasheet-runs.
+# Datasheet curves, from the runs of linearity, model-linearity, loop-check and datasheet-runs.
 plots:
 	build/venv/bin/python doc/plots/datasheet.py
 

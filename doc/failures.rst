@@ -133,8 +133,9 @@ Stress runs at ff_cold_high stopped on a pad diode
   with 'timestep too small' in the sensor pad's diodevdd_2kv (at 75.6 us, with either supply 20 us ahead) or in
   the C_ref2 pad's (at 115.6 us, supplies together), in mid-step with every node far from the rails. With VDD
   ahead, each of the two changes alone ran past the same point, and so did the design before them, so we take
-  it for the pad diodes' numerical trap met before. At reltol 1e-5 the runs go through and read 30 pF within
-  0.0002 pF, so ``make stress`` runs that point at 1e-5.
+  it for the pad diodes' numerical trap met before. At reltol 1e-5 the runs went through and read 30 pF within
+  0.0002 pF. With the channel deck's 10 ns step limit (below) the three runs go through at 1e-4, and
+  ``make stress`` runs that point at 1e-4 like the rest.
 
 Settling figure quantised by meas
   meas prints six digits, so the buffer settling error came out in whole microvolts. The step bench now reads a
@@ -306,3 +307,12 @@ A channel run stopped behind C_p2 300 pF, naming the sensor pad's diode, which t
   on two leads and this point to their ends. The 10 ns limit costs 18 % more CPU (873 against 739 s at tt, 10 pF),
   nearly all in the quiet clock periods. Earlier entries that name the sensor pad's diode (power-up, the model's
   step runs, the planted bias fault) may have met the same NaN; the name alone says nothing of the cause.
+
+The release of the summing node's power-up hold stopped a run at tt
+  With the power-up holds of V+ and the summing node (XM1 and XM2 of cvc_channel_open) and the 10 ns step limit,
+  the standard run (tt, 10 pF, C_p1 300 pF) stopped at 3.79 us, as por fell and XM2 let go of the summing node,
+  with 'timestep too small' naming the sensor pad's diode. The same deck ran through with a 5 or 15 ns limit,
+  without KLU, with first-order Gear, without XM2, or with XM2 at 1 um long or 2 um wide. It is the Newton
+  divergence of the entry above, met at another sharp transition. XM2 is now 2 um wide, which sinks the ramp's
+  coupling with more margin, and the run at 10 and 30 pF and the 17.4 to 17.6 pF points behind C_p2 300 pF reach
+  their ends; ``make range``, ``make stress`` and the other records are the wider test.

@@ -16,7 +16,9 @@ Xplus_h vh vplus exc_h vdd vddd vss vdrv por ready cvc_switch_s
 * at 0 V. XM1 holds V+ at vl and XM2 closes the op-amp as a follower until por falls. In use their gates are
 * at 0 V and both ends at 0.3 V or more, so each leaks about 10 fA at the fast corner.
 XM1 vplus por vl vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM2 sum por fb vss sg13_hv_nmos w=1u l=0.6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* XM2 is 2 um wide: at 1 um its release, as por fell 3.8 us into a power-up at tt, stopped the run with
+* 'timestep too small' (doc/failures.rst).
+XM2 sum por fb vss sg13_hv_nmos w=2u l=0.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xshield_l vl shield exc_l vdd vddd vss vdrv por ready cvc_switch_l
 Xshield_h vh shield exc_h vdd vddd vss vdrv por ready cvc_switch_l
 

@@ -20,7 +20,7 @@ CHANNEL_RUNS = {
     "fast (ff, 3.6 V, 85 C)": RECORDS / "linearity" / "spec" / "channel",
 }
 MODEL_RUNS = RECORDS / "datasheet_model" / "spec" / "model"
-LOOP_RUN = RECORDS / "datasheet_loop" / "spec" / "loop" / "tt_cp1_300p_cx_30p"
+LOOP_RUNS = RECORDS / "loop_check" / "rows" / "spec" / "loop"
 STAIRCASE_RUN = RECORDS / "model_linearity" / "spec" / "channel" / "tt_cp1_300p_cp2_150p_cx_10p_slow_0.0"
 OUT = ROOT / "doc"
 
@@ -61,8 +61,10 @@ def error_curves():
 
 def loop_gain():
     figure, (magnitude_axes, phase_axes) = plt.subplots(2, 1, figsize=(5.2, 4.0), dpi=110, sharex=True)
-    for mode, label in (("selected", "sensor selected, 30 pF"), ("reset", "reset follower")):
-        table = measure.read_table(LOOP_RUN / f"loop_gain_{mode}.txt")
+    for run, mode, label in (("tt_cp1_300p_cx_30p", "selected", "tt, C_p1 300 pF, 30 pF selected"),
+                             ("tt_cp1_300p_cx_30p", "reset", "tt, reset follower"),
+                             ("fast_cp1_0_cx_30p", "selected", "fast, C_p1 0, 30 pF selected (least margin)")):
+        table = measure.read_table(LOOP_RUNS / run / f"loop_gain_{mode}.txt")
         frequency = measure.column(table, "frequency")
         magnitude_axes.semilogx(frequency, 20 * np.log10(measure.column(table, "magnitude")), label=label)
         phase_axes.semilogx(frequency, measure.column(table, "phase"), label=label)
@@ -71,7 +73,7 @@ def loop_gain():
     magnitude_axes.set_ylabel("loop gain (dB)", fontsize=9)
     phase_axes.set_ylabel("phase (deg)", fontsize=9)
     phase_axes.set_xlabel("frequency (Hz)", fontsize=9)
-    magnitude_axes.set_title("Charge amplifier loop at tt, C_p1 300 pF, extracted core", fontsize=9)
+    magnitude_axes.set_title("Charge amplifier loop gain, extracted core", fontsize=9)
     magnitude_axes.legend(fontsize=7)
     for axes in (magnitude_axes, phase_axes):
         style(axes)
