@@ -84,8 +84,8 @@ powerup: rtl layout netlists
 
 overrange: rtl layout netlists
 	mkdir -p doc/records
-	$(SIGNOFF) sim $(CONFIG) channel --corner fast --samples 0 --at cx=40p --at cp1=300p --at cp2=150p --at slow=0 \
-	  -j 1 --out build/records/overrange | tools/record "make overrange" > doc/records/overrange.txt
+	$(SIGNOFF) sim $(CONFIG) channel --corner fast --samples 0 --at cx=40p,60p --at cp1=300p --at cp2=150p --at slow=0 \
+	  -j 2 --out build/records/overrange | tools/record "make overrange" > doc/records/overrange.txt
 
 offset: rtl layout netlists
 	mkdir -p doc/records
