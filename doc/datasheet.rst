@@ -14,6 +14,16 @@ reading with no feedback loop around the shield. Every reading runs three signal
 where M is the mean over a signal's periods of P = (X1 + X3)/2 - X2, the correlated double samples of a
 (+ - +) excitation.
 
+C_ref1 and C_ref2 in the formula are this chip's own values, not the nominal 5 and 30 pF. Both are MIM arrays,
+whose area capacitance spans 1.35 to 1.65 fF/um2 (SG13G2 Process Specification, section 2.12), and the
+specification's accuracy rows take them at their simulated values. A host that takes the nominal values reads
+C_x up to about 10 % off: at tt with C_p1 300 pF, 10 pF reads 11.11 pF and 30 pF reads 33.33 pF with the MIM at
+its low end (C_ref1 4.50 pF), and 9.09 and 27.28 pF at its high end (5.50 pF), where the simulated values read
+within 0.00063 pF (``make reference-scale``, extracted core). At test, the host reads a known capacitor C_t on the
+sensor pin once with the nominal values, takes k = C_t / C_x,cal, and stores k times 5 pF and k times 30 pF as
+this chip's C_ref1 and C_ref2. The two arrays share one unit, so one factor fixes both, and the reading then
+carries the tolerance of C_t and the arrays' mismatch.
+
 Block diagram
 -------------
 
@@ -69,7 +79,8 @@ Pins
      - lead shield, steps between V_L and V_H, with its own pad and ESD load
    * - cds_out
      - analog output
-     - CDS output to the ADC (2 pF), 0.35 to 2.9 V
+     - CDS output to the ADC (2 pF), 0.3 to 2.9 V for readings in range; a reading flagged over range takes it
+       further (0.26 to 2.97 V at 40 pF, fast, ``make overrange``)
    * - clk
      - input (vddd)
      - 10 MHz sequencer clock
@@ -219,11 +230,11 @@ testbench and reset test with no failure and no unknown output, and the OpenROAD
 slack at the slow corner, 0.104 ns of hold slack at the fast corner (both with a 5 % derate) and no violation
 after detailed routing.
 
-The loop gain plotted below, from the loop bench behind the phase margin row, crosses unity at 48 kHz with the
-sensor selected, while the step response of the same loop in the model's step run settles with a 0.18 us time
-constant and no overshoot, which puts the crossover near 0.9 MHz. The probe's loop gain is therefore not yet
-trusted. Its phase margin figures are listed as an open item (loop_probe) until the probe is checked against an
-independent break.
+The phase margin comes from a probe at the break between the core's out and fb, on an operating point whose bias
+current the bench checks before it prints a margin. With C_p1 300 pF and 30 pF selected the loop crosses unity at
+0.97 MHz at tt. At the point with the least margin (fast, C_p1 0, 30 pF: 61.6 deg) the probe's loop gain predicts
+7.3 % of overshoot for a step in the closed loop, and a 1 mV step in a transient of the same loop gives 8.1 %
+(``make loop-check``, extracted core).
 
 Figures
 -------
@@ -237,7 +248,8 @@ at the same corners (dashed). Runs: ``make model-linearity`` (tt), ``make datash
 .. image:: datasheet_loop.png
 
 The charge amplifier's loop gain at tt with C_p1 300 pF, for the sensor selected at 30 pF and for the reset
-follower, from ``make datasheet-runs`` (the loop bench with the extracted core).
+follower, and at the point with the least margin (fast, C_p1 0, 30 pF), from ``make loop-check`` (the loop bench
+with the extracted core).
 
 .. image:: datasheet_round.png
 
@@ -246,8 +258,9 @@ run of ``make model-linearity``.
 
 .. image:: cvc_core_layout.png
 
-The drawn core: op-amp with its common-centroid input pair, rst and the three transfer switches as identical
-copies at equal distance from the summing node (27,153 um2).
+The drawn core (27,153 um2): the op-amp, rst and the three transfer switches as identical copies at equal
+distance from the summing node. The op-amp's input pair is interdigitated in one row as ABBABAABBA, five
+two-finger units a side, whose centroids lie 0.2 unit apart, with a dummy at each end.
 
 Supply current
 --------------
@@ -318,8 +331,9 @@ What is not verified
   1.2 V corners the kit has. Its routed netlist is not simulated, and the channel runs the RTL.
 - The model agrees with the transistors at 10 and 30 pF at each corner. It does not reproduce the transistors'
   remaining bow (below 1e-5 of full scale), whose cause is not traced.
-- The park switches' XM14 reach 3.32 V gate-source for 6 to 9 ns at each opening edge at the fast corner,
-  above the kit's 3.3 V rating; every other device stays within it (``make stress``).
+- Gate stress is run at the fast corner and at ff, 3.6 V, -20 C only, in use and at power-up with either supply
+  20 us late: no device exceeds the kit's 3.3 V rating, with at most 3.251 V gate-source at fast and 3.276 V at
+  the cold point (``make stress``, schematic cells and extracted core).
 - ESD robustness, latch-up, the chip's fill and density, and the layout of every block but the core are not
   checked.
 - A fast-mode channel run costs about 6 CPU minutes, over the 3 minutes set for it, and CI over its 90 CPU

@@ -304,7 +304,7 @@ records. It found figures that were not what they claimed, and these cases came 
        current and v(ibias) (and a channel run its supply) before it prints a figure. The loop bench takes a
        1 mV step in the closed loop as an independent check.
      - pm in CI at every corner and point, ``make loop-check``: at the worst point (fast, C_p1 0, C_x 30 pF) the
-       probe's loop gain predicts @@ % of overshoot and the step gives @@ %.
+       probe's loop gain predicts 7.3 % of overshoot and the step gives 8.1 %.
    * - F2
      - A channel run at tt, fast mode, C_p1 150 pF, C_p2 300 pF and C_x 17.5 pF stopped at 55.6 us with 'timestep
        too small' naming the sensor pad's diode, which took no part.
@@ -317,7 +317,8 @@ records. It found figures that were not what they claimed, and these cases came 
        latch's low side kicked under vss), and at power-up with VDD ahead V+ floated to 3.37 V against the plus
        switches' NMOS gates at 0 V.
      - serious
-     - @@
+     - ready stands at g1 of cvc_gatesupply, the latch loads are smaller, and two NMOS on por hold V+ at vl and
+       the op-amp as a follower until por falls. At most 3.251 V at fast and 3.276 V at the cold point.
      - ``make stress``: the fast corner and ff at 3.6 V, -20 C, in use and at power-up with VDDD 20 us behind.
    * - F4
      - The documents quoted figures that no record held (offset and mismatch spreads, the buffer step, the vdrv
@@ -331,8 +332,8 @@ records. It found figures that were not what they claimed, and these cases came 
      - The MIM's area capacitance spans 1.35 to 1.65 fF/um2 (process specification, section 2.12), so a host
        that calibrates with the nominal 5 and 30 pF reads C_x scaled by up to 10 %.
      - serious
-     - The datasheet tells the host to measure a known capacitor once at test and store the two reference
-       values that it implies.
+     - The README and the datasheet tell the host to read a known capacitor once at test and store the two
+       reference values that it implies; with the nominal values 10 pF reads 9.09 to 11.11 pF.
      - ``make reference-scale``: the channel at the cap corners, read with the references as simulated and with
        the nominal values.
    * - F6

@@ -282,7 +282,7 @@ The loop bench measured an op-amp with no bias
   operating point (keepopinfo), which the bench checks against a window of the bias current and of v(ibias)
   before it prints a margin. The level buffer, open-loop, clamp kick, channel and model benches check their
   bias the same way. At fast, C_p1 0 and C_x 30 pF, the worst point, the probe's loop gain predicts 7.3 % of
-  overshoot and a 1 mV step in the closed loop gives 8.2 % (``make loop-check``).
+  overshoot and a 1 mV step in the closed loop gives 8.1 % (``make loop-check``).
 
 The loop bench stopped when it first wrote its loop gain
   wrdata loop_gain_$mode.txt read 'mode.txt' as the name of a control variable, so the loop bench stopped with

@@ -14,7 +14,13 @@ calibrates with
     C_x,cal = C_ref1 + (C_ref2 - C_ref1)(M_x - M_1)/(M_2 - M_1)
 
 where M is the mean over the kept periods of P = (X1 + X3)/2 - X2, the correlated-double-sampled steps of a
-(+ - +) excitation. A SystemVerilog sequencer drives every switch in break-before-make pairs.
+(+ - +) excitation. C_ref1 and C_ref2 in the formula are this chip's own values, not the nominal 5 and 30 pF:
+both are MIM arrays, whose area capacitance spans 1.35 to 1.65 fF/um2 (SG13G2 Process Specification, section
+2.12), and a host that takes the nominal values reads C_x up to about 10 % off (`make reference-scale`: 10 pF reads
+11.11 pF with the MIM at its low end and 9.09 pF at its high end). At test the host reads a known capacitor C_t on
+the sensor pin once with the nominal values, and stores k·5 pF and k·30 pF, with k = C_t / C_x,cal, as this chip's
+C_ref1 and C_ref2; the two arrays share one unit, so one factor fixes both. A SystemVerilog sequencer drives every
+switch in break-before-make pairs.
 
 ```
             VDD  ibias                          vl   vh   vcl
