@@ -146,7 +146,7 @@ Results
 -------
 
 Extracted figures come from the CI run (``signoff run signoff/cvc.toml`` within ``.ci/run`` on a clean clone
-of commit a0204f6), with cvc_core from its capacitance extraction and every other block from its schematic.
+of commit 36ca1dd), with cvc_core from its capacitance extraction and every other block from its schematic.
 Schematic figures come from ``make schematic-core`` (the same benches with the core's schematic). Model figures
 come from the model bench of the same CI run, whose block runs use the extracted core. Each figure is the worst
 over the row's corners (tt 3.3 V 27 C, slow ss 3.0 V -20 C, fast ff 3.6 V 85 C) and points.
@@ -161,18 +161,18 @@ over the row's corners (tt 3.3 V 27 C, slow ss 3.0 V -20 C, fast ff 3.6 V 85 C) 
      - Model
    * - Calibrated error, 10 and 30 pF, C_p1 300 pF, C_p2 150 pF, fast mode, tt
      - 0.1 pF
-     - 0.00067 pF
-     - 0.00072 pF
+     - 0.00071 pF
+     - 0.00077 pF
      - 0.00002 pF
    * - The same at every corner
      - 0.1 pF
-     - 0.0013 pF
+     - 0.0014 pF
      - 0.0015 pF
      - 0.00015 pF
    * - 10 pF over 4 mismatch samples (tt)
      - 0.1 pF
      - not run
-     - 0.0020 pF
+     - 0.0042 pF
      - not run
    * - Model against transistors, 10 and 30 pF, each corner
      - 0.03 pF
@@ -188,7 +188,7 @@ over the row's corners (tt 3.3 V 27 C, slow ss 3.0 V -20 C, fast ff 3.6 V 85 C) 
      - 15 fF rms
      -
      -
-     - 4.27 fF
+     - 4.06 fF
    * - Supply current, fast mode, 3.3 V, 27 C
      - 0.65 mA
      - 0.513 mA
@@ -196,8 +196,8 @@ over the row's corners (tt 3.3 V 27 C, slow ss 3.0 V -20 C, fast ff 3.6 V 85 C) 
      -
    * - Charge amplifier phase margin, C_p1 0 to 300 pF, C_x 5 to 30 pF
      - 55 deg
-     - 65.6 deg
-     - 64.6 deg
+     - 62.8 deg
+     - 61.6 deg
      -
    * - Op-amp open-loop gain, 0.5 to 2.2 V
      - 80 dB
@@ -212,13 +212,13 @@ over the row's corners (tt 3.3 V 27 C, slow ss 3.0 V -20 C, fast ff 3.6 V 85 C) 
    * - Stretch: calibrated error in slow mode, C_p1 1 nF, C_p2 500 pF, tt
      - 0.2 pF
      - not run
-     - 0.00092 pF
+     - 0.00095 pF
      -
    * - Stretch: nonlinearity in slow mode, C_p1 1 nF
      - 2e-4
      -
      -
-     - 2.8e-6
+     - 1.1e-6
    * - Stretch: level buffer phase margin at 1.5 nF
      - 45 deg
      - 46.8 deg
@@ -273,8 +273,8 @@ Noise
 -----
 
 Noise is an estimate from .noise, since ngspice has no periodic noise analysis. For one calibrated reading
-(16 periods of each signal) at 3.0 V and C_x 10 pF the model gives 3.72 fF rms at tt, 4.27 fF at slow and
-4.04 fF at fast (CI model runs). The sources, at slow:
+(16 periods of each signal) at 3.0 V and C_x 10 pF the model gives 3.74 fF rms at tt, 3.46 fF at slow and
+4.06 fF at fast (CI model runs). The sources, at fast:
 
 .. list-table::
    :header-rows: 1
@@ -282,15 +282,15 @@ Noise is an estimate from .noise, since ngspice has no periodic noise analysis. 
    * - Source
      - fF rms
    * - Loop (op-amp, V+ and transfer switches, bias), sampled at every strobe and clamp opening
-     - 2.70
+     - 3.46
    * - V_H buffer and divider, through the loop
-     - 2.02
+     - 0.83
    * - V_L buffer and divider, through the loop
-     - 2.01
+     - 0.82
    * - vcl buffer, sampled at each clamp opening
-     - 1.65
+     - 1.74
    * - kT/C of the ADC node at each clamp opening
-     - 0.32
+     - 0.35
 
 The two level buffers' flicker noise does not cancel within a period, because V_L and V_H come from two
 buffers. The calibration removes what is common to the three signals of a round, and what is left depends on
@@ -336,5 +336,5 @@ What is not verified
   the cold point (``make stress``, schematic cells and extracted core).
 - ESD robustness, latch-up, the chip's fill and density, and the layout of every block but the core are not
   checked.
-- A fast-mode channel run costs about 6 CPU minutes, over the 3 minutes set for it, and CI over its 90 CPU
-  minutes (README, CPU time).
+- A fast-mode channel run costs 490 CPU seconds against the 3 minutes set for it, a slow-mode run 903 s against
+  12 minutes, and CI 192 CPU minutes against 90 (README, CPU time).

@@ -64,7 +64,7 @@ runs take cvc_core from its capacitance extraction and every other cell from its
      - CPU time: the rows hold about 18 channel runs, and at 5 minutes a run CI passes 30 minutes.
      - margin
      - 3 minutes a fast run at the slow corner, stretch runs first.
-     - README, CPU time. The 3 minutes are missed (pending list).
+     - README, CPU time. The 3 and 12 minutes are missed (pending list).
    * - N1
      - Over-range flags did not match the ranges: an open lead read near 0 pF and was flagged half the time.
      - minor

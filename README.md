@@ -80,7 +80,7 @@ from clock 33 to 48 (slow 134 to 193).
 
 ## Results
 
-The extracted column comes from `signoff run signoff/cvc.toml`, the run that `make check` and CI make, with
+The extracted column comes from `signoff run signoff/cvc.toml` in the CI run on 36ca1dd (below), with
 cvc_core (op-amp, rst and the three transfer switches) taken from its capacitance extraction and every other
 cell from its schematic. The schematic column is `make schematic-core`, the same benches with the core's
 schematic (doc/records/schematic_core.txt). "Worst" is the worst value over the row's corners and points.
@@ -88,19 +88,19 @@ Rows that are not met, or not built yet, are listed in `signoff/pending`.
 
 | Row | Limit | Schematic core | Extracted core | Worst point (extracted) |
 |---|---|---|---|---|
-| read_tt: calibrated error, 10 and 30 pF, C_p1 300 pF, C_p2 150 pF, fast mode, tt | <= 0.1 pF | 0.00067 pF | 0.00072 pF | tt, 30 pF |
-| read_err: the same at every corner | <= 0.1 pF | 0.0013 pF | 0.0015 pF | fast, 30 pF |
-| read_mc: 10 pF over 4 mismatch samples | <= 0.1 pF | not run | 0.0020 pF | tt, sample 1 |
+| read_tt: calibrated error, 10 and 30 pF, C_p1 300 pF, C_p2 150 pF, fast mode, tt | <= 0.1 pF | 0.00071 pF | 0.00077 pF | tt, 30 pF |
+| read_err: the same at every corner | <= 0.1 pF | 0.0014 pF | 0.0015 pF | fast, 30 pF |
+| read_mc: 10 pF over 4 mismatch samples | <= 0.1 pF | not run | 0.0042 pF | tt, sample 3 |
 | idd: supply current, fast mode, 3.3 V, 27 C | <= 0.65 mA | 0.513 mA | 0.513 mA | tt, 10 pF |
-| pm: charge amplifier phase margin (selected and reset follower) | >= 55 deg | 65.6 deg | 64.6 deg | fast, C_p1 0, C_x 5 pF |
+| pm: charge amplifier phase margin (selected and reset follower) | >= 55 deg | 62.8 deg | 61.6 deg | fast, C_p1 0, C_x 30 pF |
 | gain: op-amp open-loop gain at 0.5, 1.35 and 2.2 V, through cvc_core | >= 80 dB | 114.0 dB | 114.0 dB | fast, 0.5 V |
 | buffer_pm: level buffer, 0 and 450 pF (no core in this bench) | >= 45 deg | | 63.8 deg | fast, 450 pF, 0.2 |
-| stretch_read: slow mode, C_p1 1 nF, C_p2 500 pF | <= 0.2 pF | not run | 0.00092 pF | tt |
+| stretch_read: slow mode, C_p1 1 nF, C_p2 500 pF | <= 0.2 pF | not run | 0.00095 pF | tt, 10 pF |
 | stretch_buffer_pm: level buffer at 1.5 nF (no core in this bench) | >= 45 deg | | 46.8 deg | fast, 0.2 |
 | lambda: nonlinearity at 5 to 30 pF, C_p1 300 pF, model | <= 5e-4 | | 1.6e-6 (model) | slow |
-| noise: one calibrated reading at 3.0 V, model, estimate from .noise | <= 15 fF | | 4.27 fF (model) | slow |
+| noise: one calibrated reading at 3.0 V, model, estimate from .noise | <= 15 fF | | 4.06 fF (model) | fast |
 | agree: model against transistors at 10 and 30 pF | <= 0.03 pF | | 0.0015 pF | fast, 30 pF |
-| stretch_lambda: slow mode, C_p1 1 nF, model | <= 2e-4 | | 2.8e-6 (model) | fast |
+| stretch_lambda: slow mode, C_p1 1 nF, model | <= 2e-4 | | 1.1e-6 (model) | fast |
 | seq_check: sequencer testbench failures | 0 | | 0 | |
 | seq_reset: outputs unknown after reset in Icarus | 0 | | 0 | |
 | seq_setup: setup slack at the slow corner, 5 % derate | >= 0 ns | | 78.0 ns | |
@@ -119,14 +119,13 @@ extraction holds 218 transistors (one a finger).
 
 ![cvc_core layout](doc/cvc_core_layout.png)
 
-The CI run was `.ci/run` on a clean clone of commit a0204f6 with an empty HOME, pinned to six cores; its verdict
-is SIGNOFF PASS for cvc (every row of the specification met) and SIGNOFF PASS for cvc_core, whose planted
-layout fault is caught by LVS. Its planted circuit fault (the level buffer's compensation) and logic fault (the
-clamp left closed across an excitation edge) are caught. In its channel runs no switch pair could conduct
-together (overlap_ns = 0). The sign-off judges no item of the project's own on the pending list, and three
-stand open there: the CPU time, and two that qualify the verdict: the loop bench's loop gain disagrees with
-the step response of the same loop (doc/design_review.rst, Q9), and the planted circuit fault that must move a
-model figure is not in place (doc/failures.rst).
+The CI run was `.ci/run` on a clean clone of commit 36ca1dd with an empty HOME, on eight cores; its verdict is
+SIGNOFF PASS for cvc (every row of the specification met) and SIGNOFF PASS for cvc_core, whose planted layout
+fault (sel3's NMOS drawn 60 um wide in place of 80) is caught by LVS. Its planted circuit faults, the level
+buffer's compensation and the CDS hold capacitor's units sized for 2 fF, are caught by buffer_pm and by the
+model's noise row, and its logic fault (the clamp left closed across an excitation edge) by seq_check. In its
+channel runs no switch pair could conduct together (overlap_ns = 0). The sign-off judges no item of the
+project's own on the pending list, and one stands open there: the CPU time.
 
 ## The model
 
@@ -234,9 +233,13 @@ point.
 | Fast mode, after: 14-device cells on the gate rail, 218 in the extracted core, KLU | 33,702 | 372 s |
 | Slow mode at the standard lead, before (`make slow-lead` deck) | 61,852 | 1,473 s |
 | Slow mode at the standard lead, after | 61,503 | 609 s |
+| Fast mode at 36ca1dd, with the channel deck's 10 ns step limit | 47,732 | 490 s |
+| Slow mode at the standard lead at 36ca1dd, with the step limit | 119,883 | 903 s |
 
-The slow-mode run meets its 12 minutes. The fast-mode run misses its 3 minutes after three attempts, and stays
-on the pending list with 372 s:
+The last two rows were run by hand at 36ca1dd, each pinned to a core of its own while other runs used the
+remaining cores. The step limit (doc/failures.rst) adds the time points of the quiet clock periods, and with it
+neither run meets its budget: the fast-mode run misses its 3 minutes and the slow-mode run its 12, and both stay
+on the pending list. Before the step limit, the fast-mode run had missed its 3 minutes after three attempts:
 
 - The sine clock (the previous landing) halved the time points, from 88,600 to about 40,000.
 - Without the clock's tick source (a run by hand on a copy of the deck, schematic core) a run held 14 % fewer
@@ -258,9 +261,7 @@ extracted devices (27 in its output PMOS alone) and the three transmission gates
 core's schematic, where a device is one instance whatever its fingers, took 259 CPU s and 34,671 time points
 (by hand at e0795a2, pinned to a core of its own). No drawing of the core alone brings the run to 3 minutes.
 
-CI (`.ci/run` on a clean clone of a0204f6 with an empty HOME, `taskset -c 0-5` and CORES=6) took 158 CPU
-minutes (9,408 s user, 77 s system) and 28 minutes of wall time. This landing added the model's nine runs, the
-agreement's three (each with two channel runs of its own, about 12 CPU minutes a corner) and the sequencer's
-flow (about 2 CPU minutes) to the 104 CPU minutes of the previous landing (4b7621a, pinned to two cores: 53
-minutes of wall time). On two cores 158 CPU minutes come to about 80 minutes of wall time, inside the 120
-allowed, but they are over the 90 CPU minutes, so cpu_time stays on the pending list.
+CI (`.ci/run` on a clean clone of 36ca1dd with an empty HOME and CORES=8, under `/usr/bin/time` with nothing else
+running) took 192 CPU minutes (11,399 s user, 142 s system) and 27 minutes of wall time. On two cores 192 CPU
+minutes come to about 96 minutes of wall time, inside the 120 allowed, but they are over the 90 CPU minutes, so
+cpu_time stays on the pending list.
